@@ -1,25 +1,33 @@
 * telota cmfb: differential-difference amplifier sensing the outputs at gates
-.subckt telota_cmfb sp sn vcm cmc d1p d1n vbp vdd vss
+.subckt telota_cmfb sp sn vcm cmc vbp vdd vss
 
 * split tails, one per device, so the pair's source node needs no drop at balance
-XMtsp tsp vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2 ; 0.25 uA, 2.5 vbp units
-XMtrp trp vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2 ; same as XMtsp
-XMtsn tsn vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2 ; same as XMtsp
-XMtrn trn vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2 ; same as XMtsp
+XMtsp tsp vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 ; 0.2 uA, two vbp units
+XMtrp trp vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 ; same as XMtsp
+XMtsn tsn vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 ; same as XMtsp
+XMtrn trn vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 ; same as XMtsp
 
 * pair on sp
-XMsp cmc sp tsp tsp sg13_lv_pmos w=10u l=2u ; 0.25 uA, IC 1.1, sense side into the cmc diode
-XMrpa d1p vcm trp trp sg13_lv_pmos w=5u l=2u ; reference side, half into each d1
-XMrpb d1n vcm trp trp sg13_lv_pmos w=5u l=2u ; reference side, half into each d1
-XRdp tsp trp vss rhigh w=0.5u l=368u ; 1 MOhm poly degeneration, linear over 0.25 V where a triode mos bends with the swing
+XMsp cmc sp tsp tsp sg13_lv_pmos w=20u l=2u ng=2 ; 0.2 uA, IC 0.3, low source-gate voltage keeps the tail saturated at the swing peaks
+XMrp vss vcm trp trp sg13_lv_pmos w=20u l=2u ng=2 ; reference side, drain to vss so that it adds no noise to d1
+XRdp1 tsp rdp vss rhigh w=0.5u l=368u ; 2 MOhm degeneration in two pieces, linear over 0.25 V and a low cm transconductance
+XRdp2 rdp trp vss rhigh w=0.5u l=368u ; second piece
 
 * pair on sn
-XMsn cmc sn tsn tsn sg13_lv_pmos w=10u l=2u ; same as XMsp
-XMrna d1p vcm trn trn sg13_lv_pmos w=5u l=2u ; same as XMrpa
-XMrnb d1n vcm trn trn sg13_lv_pmos w=5u l=2u ; same as XMrpb
-XRdn tsn trn vss rhigh w=0.5u l=368u ; same as XRdp
+XMsn cmc sn tsn tsn sg13_lv_pmos w=20u l=2u ng=2 ; same as XMsp
+XMrn vss vcm trn trn sg13_lv_pmos w=20u l=2u ng=2 ; same as XMrp
+XRdn1 tsn rdn vss rhigh w=0.5u l=368u ; same as XRdp1
+XRdn2 rdn trn vss rhigh w=0.5u l=368u ; same as XRdp2
 
 * cmc diode
-XMc cmc cmc vss vss sg13_lv_nmos w=2u l=8u ng=2 ; 0.5 uA, IC 10, two fingers against five in each stage-1 load
+XMc cmc cmc vss vss sg13_lv_nmos w=2u l=8u ng=2 ; 0.4 uA, two fingers of the stage-1 load unit
+
+* start-up: pulls the outputs down while cmc is low
+* With the outputs at vdd the sense devices are off and cmc falls to vss, so every
+* stage-1 load is off and nothing else would pull d1 up out of that state.
+XMk k cmc vss vss sg13_lv_nmos w=1u l=8u ; one load finger, holds k near vss whenever cmc carries current
+XMku k vbp vdd vdd sg13_lv_pmos w=1u l=16u ; a few nA pull-up, far below one load finger
+XMdp sp k vss vss sg13_lv_nmos w=0.5u l=2u ; pull-down, well over the 1 uA of a stage-2 load when k is high
+XMdn sn k vss vss sg13_lv_nmos w=0.5u l=2u ; same as XMdp
 
 .ends telota_cmfb
