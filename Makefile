@@ -1,5 +1,6 @@
 CORNER ?= tt
 TEMP ?=
+VDD ?=
 PYTHON ?= python3
 BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
@@ -16,10 +17,15 @@ size: build/ispec/$(CORNER).json
 build/ispec/%.json:
 	$(PYTHON) -m telota.ispec --corner $*
 
+AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+
+# every bench runs, and the target fails at the end if any of them failed
 sim:
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/telota.toml $$bench --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) || exit 1; \
-	done
+	@failed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/telota.toml $$bench --corner $(CORNER) $(AT) --out build/sim/$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make sim: failed at $(CORNER) $(AT):$$failed" >&2; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q tests

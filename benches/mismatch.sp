@@ -1,4 +1,4 @@
-telota output common mode and offset of one mismatch sample
+telota output common mode and offset of one mismatch sample, settled after reset
 
 .include cir/telota.spice
 
@@ -8,12 +8,12 @@ Vss vss 0 0
 Vcm vcm 0 {vcm}
 Iref 0 iref {iref}
 
-* quiet sources through 1 kOhm, reset low through 1 kOhm
+* quiet sources through 1 kOhm, reset released at 50 us through 1 kOhm
 Vsp sp 0 {vcm}
 Vsn sn 0 {vcm}
 Rsp sp inp 1k
 Rsn sn inn 1k
-Vrst rstd 0 0
+Vrst rstd 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 Rrst rstd rst 1k
 
 Xdut inp inn outp outn outp outn vcm iref rst vdd vss telota_loop
@@ -22,24 +22,39 @@ Xdut inp inn outp outn outp outn vcm iref rst vdd vss telota_loop
 XCLp outp vss cap_cmim w=25.77u l=25.77u
 XCLn outn vss cap_cmim w=25.77u l=25.77u
 
-.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.xp)={vcm} v(xdut.xn)={vcm}
-.include benches/nodeset.inc
+.nodeset v(outp)={vcm} v(outn)={vcm}
 
-* The dc solution with reset low is read, not a transient after release.
-* The pseudo-resistors settle in several R Cf (2.4 to 5 ms), and the offset
-* from gate current and sink mismatch only appears once they have.
+* The input nodes settle in common mode with R (Cin + Cf + Cp), some 40 ms, so the
+* record runs 400 ms and its last 50 ms must hold still to 0.1 mV.
 .control
-op
+tran 10u 400m 0 200u
 let vc = v(vcm)
-if -i(vdd) < 2e-6
+let vocm = (v(outp) + v(outn)) / 2
+let vdiff = v(outp) - v(outn)
+meas tran cm_end find vocm at=400m
+meas tran cm_before find vocm at=350m
+meas tran diff_end find vdiff at=400m
+meas tran diff_before find vdiff at=350m
+let drift_cm_mv = 1000 * abs(cm_end - cm_before)
+let drift_diff_mv = 1000 * abs(diff_end - diff_before)
+if drift_cm_mv > 0.1 or drift_diff_mv > 0.1
+  echo "Error: outputs still drift by more than 0.1 mV over the last 50 ms"
+end
+let isupply = -i(vdd)
+meas tran idd_avg avg isupply from=350m to=400m
+if idd_avg < 2e-6
   echo "Error: supply current under 2 uA"
 end
-if abs(v(xdut.xp) - v(outn)) > 0.15 or abs(v(xdut.xn) - v(outp)) > 0.15
+let outn_end = v(outn)[length(time) - 1]
+let outp_end = v(outp)[length(time) - 1]
+let shift_p_mv = 1000 * (v(xdut.xp)[length(time) - 1] - outn_end)
+let shift_n_mv = 1000 * (v(xdut.xn)[length(time) - 1] - outp_end)
+if abs(shift_p_mv) > 150 or abs(shift_n_mv) > 150
   echo "Error: input-node shift over 150 mV"
 end
-let cm_err_mv = 1000 * abs((v(outp) + v(outn)) / 2 - vc)
-let vos_mv = 1000 * abs(v(outp) - v(outn))
-print cm_err_mv vos_mv
+let cm_err_mv = 1000 * abs(cm_end - vc[0])
+let vos_mv = 1000 * abs(diff_end)
+print drift_cm_mv drift_diff_mv shift_p_mv shift_n_mv cm_err_mv vos_mv
 .endc
 
 .end
