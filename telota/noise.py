@@ -5,16 +5,11 @@ import math
 import re
 import sys
 
-GROUPS = (
-    ("pair", r"xcore\.x1\.xm1[pn]\."),
-    ("loads", r"xcore\.x1\.xm3[pn]\."),
-    ("tail", r"xcore\.x1\.xm0\."),
-    ("stage2", r"xcore\.x2\."),
-    ("cmfb", r"xcore\.x3\."),
-    ("pr", r"\.xpr[pn]\."),
-    ("bias", r"\.xbias\."),
-    ("sources", r"^rs[pn]$"),
-)
+from telota.netlist import devices as netlist_devices
+
+GROUPS = ("pair", "loads", "tail", "stage2", "cmfb", "pr", "bias", "sources")
+CORE, PSEUDO_RESISTOR, BIAS = "telota_core", "telota_pr", "telota_bias"
+OTHER_SHARE_MAX = 0.05
 
 DEVICE = re.compile(r"^v\(inoise_total_(.+)\)$")
 
@@ -59,34 +54,89 @@ def device_totals(plot):
     return totals, unresolved
 
 
-def group_densities(totals, bandwidth):
+def _is_mos(device, kind):
+    return kind in device.cell
+
+
+def groups_by_net(deck_devices):
+    """Group of every device path, from the nets it touches.
+
+    Inside the core the groups follow the circuit, not the instance names, so they
+    hold on an extracted netlist too: the pair has its gate on ip or in, the tail
+    feeds the pair's source, the loads sink the pair's drains, stage 2 is driven
+    from those drains or drives op and on or holds the nulling gate vrz, and the
+    rest of the core is the cmfb.
+    """
+    core = [device for device in deck_devices if CORE in device.cells_above]
+    pair = [device for device in core if _is_mos(device, "pmos") and device.nodes[1] in ("ip", "in")]
+    if len(pair) < 2:
+        raise ValueError("no input pair with its gates on ip and in in the core")
+    pair_drains = {device.nodes[0] for device in pair}
+    pair_sources = {device.nodes[2] for device in pair}
+    groups = {}
+    for device in deck_devices:
+        if device in pair:
+            group = "pair"
+        elif CORE in device.cells_above:
+            nodes = device.nodes
+            if _is_mos(device, "pmos") and nodes[0] in pair_sources:
+                group = "tail"
+            elif _is_mos(device, "nmos") and nodes[0] in pair_drains and nodes[1] not in pair_drains and nodes[1] != "vrz":
+                group = "loads"
+            elif (len(nodes) > 1 and nodes[1] in pair_drains) or nodes[1:2] == ["vrz"] or {"op", "on"} & set(nodes):
+                group = "stage2"
+            else:
+                group = "cmfb"
+        elif PSEUDO_RESISTOR in device.cells_above:
+            group = "pr"
+        elif BIAS in device.cells_above:
+            group = "bias"
+        elif device.cell == "r" and not device.cells_above and {"inp", "inn"} & set(device.nodes):
+            group = "sources"
+        else:
+            group = "other"
+        groups[device.path] = group
+    return groups
+
+
+def group_of(name, groups):
+    """Group of a noise name such as n.xdut.xcore.x1.xm1p.nsg13_lv_pmos: its longest known instance path."""
+    parts = tuple(name.lower().split("."))
+    for start in (0, 1):
+        for end in range(len(parts), start, -1):
+            group = groups.get(parts[start:end])
+            if group is not None:
+                return group
+    return "other"
+
+
+def group_densities(totals, bandwidth, groups):
     """Input-referred density (V/rtHz) of each group and of the rest."""
     if bandwidth <= 0:
         raise ValueError("bandwidth must be positive")
-    power = {name: 0.0 for name, _ in GROUPS}
+    power = {name: 0.0 for name in GROUPS}
     power["other"] = 0.0
     for device, value in totals.items():
-        for name, pattern in GROUPS:
-            if re.search(pattern, device):
-                power[name] += value * value
-                break
-        else:
-            power["other"] += value * value
+        power[group_of(device, groups)] += value * value
     return {name: math.sqrt(total / bandwidth) for name, total in power.items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw")
+    parser.add_argument("deck", help="the deck that wrote the raw file, whose netlist names the groups")
     parser.add_argument("--bandwidth", type=float, default=10.0, help="width of the noise2 band in Hz")
     args = parser.parse_args(argv)
     try:
         totals, unresolved = device_totals(read_raw(args.raw))
-        densities = group_densities(totals, args.bandwidth)
+        densities = group_densities(totals, args.bandwidth, groups_by_net(netlist_devices(args.deck, CORE)))
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     total = math.sqrt(sum(value * value for value in densities.values()))
+    if densities["other"] ** 2 > OTHER_SHARE_MAX * total ** 2:
+        print(f"error: {densities['other'] * 1e9:.3g} of {total * 1e9:.3g} nV/rtHz falls in no group", file=sys.stderr)
+        return 1
     for name, value in densities.items():
         print(f"vn_{name}_nv = {value * 1e9:.4g}")
     print(f"vn_sum_nv = {total * 1e9:.4g}")
