@@ -2,12 +2,12 @@
 .subckt telota_stage2 d1p d1n op on vbp vrz vdd vss
 
 * common source
-XM5p op d1p vss vss sg13_lv_nmos w=5u l=8u ng=5 ; 1.0 uA, IC 7, five load fingers, so d1 tracks cmc
-XM5n on d1n vss vss sg13_lv_nmos w=5u l=8u ng=5 ; same as XM5p
+XM5p op d1p vss vss sg13_lv_nmos w=4u l=8u ng=4 ; 0.8 uA, IC 7, four load fingers, so d1 tracks cmc
+XM5n on d1n vss vss sg13_lv_nmos w=4u l=8u ng=4 ; same as XM5p
 
 * loads
-XM6p op vbp vdd vdd sg13_lv_pmos w=80u l=4u ng=10 ; 1.0 uA, ten vbp units, IC 1.1
-XM6n on vbp vdd vdd sg13_lv_pmos w=80u l=4u ng=10 ; same as XM6p
+XM6p op vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=8 ; 0.8 uA, eight vbp units, IC 1.1
+XM6n on vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=8 ; same as XM6p
 
 * miller compensation, bottom plate on the output
 XCcp zp op cap_cmim w=44.7u l=44.7u ; 3.0 pF, crossover beta gm1 / (2 pi Cc) near 100 kHz
