@@ -22,12 +22,4 @@ XRdn2 rdn trn vss rhigh w=0.5u l=368u ; same as XRdp2
 * cmc diode
 XMc cmc cmc vss vss sg13_lv_nmos w=2u l=8u ng=2 ; 0.4 uA, two fingers of the stage-1 load unit
 
-* start-up: pulls the outputs down while cmc is low
-* With the outputs at vdd the sense devices are off and cmc falls to vss, so every
-* stage-1 load is off and nothing else would pull d1 up out of that state.
-XMk k cmc vss vss sg13_lv_nmos w=1u l=8u ; one load finger, holds k near vss whenever cmc carries current
-XMku k vbp vdd vdd sg13_lv_pmos w=1u l=16u ; a few nA pull-up, far below one load finger
-XMdp sp k vss vss sg13_lv_nmos w=0.5u l=2u ; pull-down, well over the 1 uA of a stage-2 load when k is high
-XMdn sn k vss vss sg13_lv_nmos w=0.5u l=2u ; same as XMdp
-
 .ends telota_cmfb

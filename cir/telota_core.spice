@@ -4,7 +4,7 @@
 .include telota_cmfb.spice
 
 .subckt telota_core ip in op on sp sn vcm vbp vrz vdd vss
-X1 ip in d1p d1n cmc vbp vdd vss telota_stage1
+X1 ip in d1p d1n cmc vcm vbp vdd vss telota_stage1
 X2 d1p d1n op on vbp vrz vdd vss telota_stage2
 X3 sp sn vcm cmc vbp vdd vss telota_cmfb
 .ends telota_core
