@@ -79,7 +79,7 @@ def groups_by_net(deck_devices):
             group = "pair"
         elif CORE in device.cells_above:
             nodes = device.nodes
-            if _is_mos(device, "pmos") and nodes[0] in pair_sources:
+            if _is_mos(device, "pmos") and (nodes[0] in pair_sources or nodes[2] in pair_sources):
                 group = "tail"
             elif _is_mos(device, "nmos") and nodes[0] in pair_drains and nodes[1] not in pair_drains and nodes[1] != "vrz":
                 group = "loads"
