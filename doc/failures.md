@@ -37,3 +37,15 @@ Every bench that starts from an operating point fell back to ngspice's transient
 ## Distortion read before the pseudo-resistors settle
 
 The first thd record read its FFT from 1 to 5 ms after release and gave -57 dB at tt. The first cycles leave a differential offset of 16 mV that decays with a time constant near 4 ms, and its slope leaks into every harmonic. Without a signal the offset does not appear. The record now runs 25 ms and reads its last four periods, which gives -73.6 dB at tt.
+
+## Reference current out of d1, and the outputs-at-vdd state again
+
+Taking the DDA's reference drains off d1 removed its 35 to 39 nV/rtHz of input noise, but it also removed what lifted d1 when the outputs stuck high. A pull-down on the outputs, switched on by a detector while cmc is low, was tried first. The olgain operating point at tt then settled with the outputs at 0.96 V, the detector half on (k at 0.35 V) and the pull-down carrying exactly the stage-2 load current, which is a stable state of its own (scratch olgain runs, tt). A bypass from the tail to d1 with its gate on vcm replaced it. It takes the tail current into d1 whenever the pair's gates rise well above vcm, and takes 7.6 nA at tt and 0.6 nA at ff while the input nodes sit near vcm (olgain operating point). A first bypass with its gate on vbp stalled at ss, where the tail source went into triode before the bypass could draw its current.
+
+## DDA tail in triode at the ss swing peaks
+
+With 20u/2u DDA devices the output common mode rippled by 7.6 mV at 0.8 Vpp at ss against 0.5 mV at tt (thd bench), because the sense tail ran out of headroom at the 0.64 V peaks. The DDA devices are now 40u/1u in four fingers (IC 0.08), which lowers their source-gate voltage, and the ripple at ss fell to 2.9 mV.
+
+## Pair current and noise at ff
+
+Raising the pair from 1.0 to 1.6 uA a side left the pair's own noise at ff unchanged (89 nV/rtHz), because its gate-current shot noise grew as fast as its thermal noise fell. The loads' share fell from 45 to 34 nV/rtHz. The gate current depends on geometry more than on area: at ff, 70 C, 1 uA and a 0.3 V drain, 45u/2.2u leaks 22 pA, 10u/10u 190 pA and 90u/1.1u 12 pA. The pair is now 45u/1.5u, which gave the lowest total at ff of the shapes tried (scratch noise runs, ff).
