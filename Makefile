@@ -1,11 +1,12 @@
 CORNER ?= tt
 TEMP ?=
 PYTHON ?= python3
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ispec size sim pr test signoff layout lvs model datasheet
+.PHONY: ispec size sim pr test signoff layout layout-png lvs model datasheet
 
 ispec:
 	$(PYTHON) -m telota.ispec --corner $(CORNER)
@@ -36,5 +37,14 @@ pr:
 signoff:
 	signoff run signoff/telota.toml
 
-layout lvs model datasheet:
+layout:
+	$(KLAYOUT) -r layout/telota_core.py
+
+layout-png:
+	$(KLAYOUT) -rd png=doc/telota_core.png -r layout/telota_core.py
+
+lvs: layout
+	signoff run signoff/telota_core.toml --only lvs
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
