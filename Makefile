@@ -1,6 +1,7 @@
 CORNER ?= tt
 TEMP ?=
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
