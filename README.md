@@ -81,6 +81,34 @@ Other figures from the same run at tt: differential crossover 112 kHz, reset-mod
 
 The DDA carries two ports more than a plain CMFB block (d1p and d1n). Its reference side feeds half its current into each stage-1 output, which keeps the DDA symmetric for the load ratio and lifts d1 when the outputs stick at vdd (doc/failures.md).
 
+## Layout
+
+The OTA core with its CMFB is drawn as one flat cell, telota_core, by layout/telota_core.py from the kit's PCells (library SG13_dev). The script reads W, L and ng of every device from cir/ when it runs, so a change of size needs no edit of the script. Every finger is placed as a PCell of its own, and the finger counts of each row follow from ng.
+
+![telota_core](doc/telota_core.png)
+
+| Rows, from the bottom | Contents |
+|---|---|
+| three NMOS rows | the stage-1 loads, the cmc diode, XMk and M5 as one family of 1 um by 8 um fingers, with the nulling devices and the start-up pull-downs at the ends of the shortest row |
+| three PMOS rows | the vbp family (tail, stage-2 loads and the four DDA tails) in one merged NWell on vdd |
+| pair row | the input pair in its well on tail, with the DDA's p half on its left and the mirrored n half on its right, each DDA device in the well of its own source, and XMku |
+| top | the two Miller capacitors with the four rhigh pieces between them |
+
+Every device of a family is mirror-symmetric about the centre of its row, and the p and n devices of each pair (XM3p and XM3n, for example) share their rows. The input pair lies in one row in common-centroid order with a dummy at each end. An odd finger count has no common centroid in a full row, so the middle slot holds a dummy as well. The four DDA tails sit together at the centre of one row. Dummies are tied to vss or vdd, except those of the pair, which lie wholly on tail because p+ at vdd would be forward biased into the tail well. Each rhigh piece is drawn as straight bars in series, because Magic counts the bends of a bent resistor as length (doc/failures.md).
+
+Every drain and gate is brought up to Metal2 and goes on a vertical stub to its net's Metal3 track, in the channel below its row for drains and above it for gates. Sources on the well or substrate net and the dummies join the row's tap strip on Metal1, so every part of each active area lies within a few um of a tie. Nets that reach more than one channel run on vertical Metal4 trunks, with the p nets on the left of the block and the n nets on the right. The ports are labelled as text on Metal4 or Metal3.
+
+| Figure (signoff/telota_core.toml) | Value |
+|---|---|
+| Area (telota_core.area_um2) | 23,931 um2 |
+| DRC, kit's deck | no errors |
+| LVS | match |
+| Wiring capacitance (telota_core.wiring_fF) | 1,257 fF |
+| Open-loop DC gain, extracted, tt and ff | 70.9 dB and 69.9 dB (at least 62) |
+| Planted fault pair_dummy_on_signal | caught by LVS |
+
+The kit's density rules run only on a cell marked as a finished tile (density = true), so they are not judged on the core. The latch-up rules LU.a and LU.b run and pass. At ss the open-loop bench settles with both outputs well above vcm, on the schematic as well, and the row stands in signoff/pending.
+
 ## Use
 
 The project needs `signoff`, the machine's sign-off command, with ngspice and the IHP SG13G2 kit under $PDK_ROOT. The benches run at typical with
@@ -101,8 +129,11 @@ Other targets:
 | make size | first-cut W, L and IC of every device from the plan's gm, GBW and load targets, as SPICE lines. The adopted sizes in cir/ depart from it where doc/failures.md gives the reason (the NMOS early voltage above all). |
 | make sim CORNER=ss TEMP=0 | every bench at one corner through `signoff sim` |
 | make pr CORNER=ff | the pseudo-resistor block bench (about 2.5 minutes a corner) |
+| make layout | the core's GDS, build/gds/telota_core.gds (built in CI, never committed) |
+| make layout-png | the picture doc/telota_core.png |
+| make lvs | the GDS, then `signoff run signoff/telota_core.toml --only lvs` |
 
-make layout, make lvs, make model and make datasheet are not built yet (signoff/pending).
+make model and make datasheet are not built yet (signoff/pending).
 
 ## Documents
 

@@ -37,3 +37,19 @@ Every bench that starts from an operating point fell back to ngspice's transient
 ## Distortion read before the pseudo-resistors settle
 
 The first thd record read its FFT from 1 to 5 ms after release and gave -57 dB at tt. The first cycles leave a differential offset of 16 mV that decays with a time constant near 4 ms, and its slope leaks into every harmonic. Without a signal the offset does not appear. The record now runs 25 ms and reads its last four periods, which gives -73.6 dB at tt.
+
+## pSD spacing between PMOS fingers
+
+The first DRC run of the drawn core failed pSD.b (minimum pSD space 0.31 um) 79 times (`signoff run signoff/telota_core.toml --only drc`). Every PMOS finger is its own PCell, whose pSD overlaps the active area by 0.18 um, so a 0.6 um gap between fingers left only 0.24 um of pSD space. One pSD rectangle now covers each PMOS segment, and the rule passes.
+
+## Pair dummies with the gate on vdd
+
+LVS counted one sg13_lv_pmos more in the layout than in the schematic. The input pair's dummies had their gates on vdd and their diffusions on tail, which netgen does not drop as a shorted dummy. Their diffusions could not go to vdd either, because the pair's well is tail and p+ at vdd would be forward biased into it by about 0.37 V at tt. The dummies now sit wholly on tail (gate, source, drain and well), so they are off, carry no junction bias and are dropped.
+
+## Length of a bent rhigh
+
+With each 368 um rhigh drawn as one PCell with seven bends, LVS reported 752.5 um for the series pair XRdp1 and XRdp2 against 736 um in the schematic, 2.2 % over the 1 % that sizes may differ. Magic counts the full length of each bend, about 1.18 um, while the PCell's own formula counts less. Each piece is now drawn as eight straight 46 um bars in series, joined on Metal1, whose lengths add up to the schematic's exactly. The bars abut, so one pSD, nSD and EXTBlock rectangle covers each group to avoid the pSD.b and EXTB.b notches that the separate PCells left.
+
+## Coupling between d1p and d1n
+
+The first extraction gave 53 fF between d1p and d1n and 41 fF between cmc and d1n, but only 4 fF between cmc and d1p (`signoff extract signoff/telota_core.toml telota_core`). The Metal3 tracks of each channel were in alphabetical order, so the two stage-1 outputs ran side by side across the whole block, and every trunk sat on one side. The tracks of each p and n pair now lie at the two ends of their channel with the other nets between them, and the n nets have their trunks on the right-hand side of the block. The coupling between d1p and d1n fell to 11 fF.
