@@ -307,6 +307,8 @@ def draw_capacitor(name, x, y, channel):
     return x + width + 1.2
 
 
+# straight bars in series, because magic counts the whole length of each bend of a
+# bent rhigh and a bent piece comes out 2 % long
 def resistor_bars(name):
     device = DEVICES[name]
     bars = 2 * math.ceil(device["l"] / 96.0)
