@@ -415,10 +415,10 @@ def family(groups, edge=()):
     return result
 
 
-LOADS = [["XM3p", "XM3n"], ["XMc"], ["XM5p", "XM5n"], ["XMk"]]
+LOADS = [["XM3p", "XM3n"], ["XMc"], ["XM5p", "XM5n"]]
 SOURCES = [["XM0"], ["XM6p", "XM6n"], ["XMtsp", "XMtrp", "XMtrn", "XMtsn"]]
 
-ROWS = [Row([Segment("vss", units, "vss")]) for units in family(LOADS, edge=["XMzp", "XMdp"])]
+ROWS = [Row([Segment("vss", units, "vss")]) for units in family(LOADS, edge=["XMzp"])]
 ROWS += [Row([Segment("vdd", units, "vdd")]) for units in family(SOURCES)]
 
 # the pair's dummies sit wholly on tail, the pair's own well, because a rail on their
@@ -427,10 +427,10 @@ pair = [(name, False) for name in pair_order("XM1p", "XM1n")]
 ROWS.append(Row([
     Segment("tsp", [(name, False) for name in fingers("XMsp")], "vdd"),
     Segment("trp", [(name, False) for name in fingers("XMrp")], "vdd"),
-    Segment("tail", dummy("XM1p") + pair + dummy("XM1p"), "tail"),
+    Segment("tail", [(name, False) for name in fingers("XM2p")] + dummy("XM1p") + pair + dummy("XM1p")
+            + [(name, True) for name in fingers("XM2n")], "tail"),
     Segment("trn", [(name, True) for name in fingers("XMrn")], "vdd"),
     Segment("tsn", [(name, True) for name in fingers("XMsn")], "vdd"),
-    Segment("vdd", [(name, False) for name in fingers("XMku")], "vdd"),
 ]))
 
 
