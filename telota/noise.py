@@ -62,28 +62,30 @@ def groups_by_net(deck_devices):
     """Group of every device path, from the nets it touches.
 
     Inside the core the groups follow the circuit, not the instance names, so they
-    hold on an extracted netlist too: the pair has its gate on ip or in, the tail
-    feeds the pair's source, the loads sink the pair's drains, stage 2 is driven
-    from those drains or drives op and on or holds the nulling gate vrz, and the
-    rest of the core is the cmfb.
+    hold on an extracted netlist too, where drain and source may come in either
+    order: the pair has its gate on ip or in, the tail and its bypass share the
+    pair's common diffusion net, the loads sink the pair's other nets, stage 2 is
+    driven from those nets or drives op and on or holds the nulling gate vrz, and
+    the rest of the core is the cmfb.
     """
     core = [device for device in deck_devices if CORE in device.cells_above]
     pair = [device for device in core if _is_mos(device, "pmos") and device.nodes[1] in ("ip", "in")]
-    if len(pair) < 2:
-        raise ValueError("no input pair with its gates on ip and in in the core")
-    pair_drains = {device.nodes[0] for device in pair}
-    pair_sources = {device.nodes[2] for device in pair}
+    common = set.intersection(*({device.nodes[0], device.nodes[2]} for device in pair)) if pair else set()
+    if len(pair) < 2 or len(common) != 1:
+        raise ValueError("no input pair with its gates on ip and in and one common diffusion net in the core")
+    pair_drains = {net for device in pair for net in (device.nodes[0], device.nodes[2])} - common
     groups = {}
     for device in deck_devices:
         if device in pair:
             group = "pair"
         elif CORE in device.cells_above:
             nodes = device.nodes
-            if _is_mos(device, "pmos") and (nodes[0] in pair_sources or nodes[2] in pair_sources):
+            diffusion = {nodes[0], nodes[2]} if len(nodes) > 2 else set(nodes)
+            if _is_mos(device, "pmos") and diffusion & common:
                 group = "tail"
-            elif _is_mos(device, "nmos") and nodes[0] in pair_drains and nodes[1] not in pair_drains and nodes[1] != "vrz":
+            elif _is_mos(device, "nmos") and diffusion & pair_drains and nodes[1] not in pair_drains | {"vrz"}:
                 group = "loads"
-            elif (len(nodes) > 1 and nodes[1] in pair_drains) or nodes[1:2] == ["vrz"] or {"op", "on"} & set(nodes):
+            elif nodes[1:2] == ["vrz"] or (len(nodes) > 1 and nodes[1] in pair_drains) or {"op", "on"} & set(nodes):
                 group = "stage2"
             else:
                 group = "cmfb"

@@ -25,14 +25,14 @@ Rsp sp inp 1k
 Xdut inp inn outp outn vdd vss telota_loop
 """
 
-# the same core as an extraction writes it: flat, renumbered, x1/tail as x1_tail
+# the same core as an extraction writes it: flat, renumbered, x1/tail as x1_tail, some drains and sources swapped
 FLAT = """test deck
 .subckt telota_core ip in op on vdd vss
 X7 cmc cmc vss vss sg13_lv_nmos w=2u l=8u
-X3 d1n cmc vss vss sg13_lv_nmos w=8u l=8u
+X3 vss cmc d1n vss sg13_lv_nmos w=8u l=8u
 X0 d1p ip x1_tail x1_tail sg13_lv_pmos w=45u l=1.5u ng=5
 X2 op d1p vss vss sg13_lv_nmos w=5u l=8u
-X1 d1n in x1_tail x1_tail sg13_lv_pmos w=45u l=1.5u ng=5
+X1 x1_tail in d1n x1_tail sg13_lv_pmos w=45u l=1.5u ng=5
 X4 d1p cmc vss vss sg13_lv_nmos w=8u l=8u
 X9 x1_tail vb vdd vdd sg13_lv_pmos w=8u l=4u
 C0 d1p vss 1.2f
@@ -121,6 +121,7 @@ def test_groups_follow_nets_on_a_flat_extracted_core(tmp_path):
     assert hierarchical[core + ("x1", "xm1n")] == flat[core + ("x1",)] == "pair"
     assert hierarchical[core + ("x1", "xm0")] == flat[core + ("x9",)] == "tail"
     assert hierarchical[core + ("x1", "xm3p")] == flat[core + ("x4",)] == "loads"
+    assert hierarchical[core + ("x1", "xm3n")] == flat[core + ("x3",)] == "loads"
     assert hierarchical[core + ("xm5p",)] == flat[core + ("x2",)] == "stage2"
     assert hierarchical[core + ("xmc",)] == flat[core + ("x7",)] == "cmfb"
     assert hierarchical[("rsp",)] == flat[("rsp",)] == "sources"
