@@ -8,7 +8,7 @@ BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ispec size sim pr test signoff layout layout-png lvs model datasheet
+.PHONY: ispec size sim crossings pr test signoff layout layout-png lvs model datasheet
 
 ispec:
 	$(PYTHON) -m telota.ispec --corner $(CORNER)
@@ -37,6 +37,9 @@ test:
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || exit 1; \
 	done
+
+crossings:
+	$(PYTHON) -m telota.crossings
 
 pr:
 	signoff sim signoff/telota.toml pr --corner $(CORNER)

@@ -83,3 +83,78 @@ Second review
      - serious
      - The mismatch bench reads the DC solution with reset low.
      - mismatch.vos_mv and mismatch.cm_err_mv. Some samples reach that solution only through the transient fallback (signoff/pending).
+
+Review of the first circuit
+---------------------------
+
+The first amplifier that met its typical rows was read and probed. Each row gives the failing case, the fix made since (or what is still open) and the run that covers it. Figures are from `signoff run signoff/telota.toml` with the extracted core unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or what is open
+     - Covered by
+   * - C1
+     - The DC state of xp and xn rests on a pA residual (gate current less sink) through a current-limited chain.
+     - serious
+     - Open. The pair changed to 45u/1.5u at 1.6 uA, and the replica of the first circuit does not track it over the corners: the settled shift is -32 mV at tt nominal and -46 to -188 mV over 30 samples. A replica at the pair's current per square and lv sinks on a lifted rail were tried in a branch of the work and are not merged (signoff/pending, input_node).
+     - mismatch prints each side's shift after a 400 ms settle (shift_p_mv, shift_n_mv). closed prints the shift of its operating point.
+   * - C2
+     - No operating point at ss, and default tolerances do not resolve pA.
+     - serious
+     - Open. abstol 1e-15 alone, abstol 1e-14 with gear, and optran with 1 ms and 10 us steps to 300 ms were tried on the closed bench. None reached a settled operating point at ss, and the runs that did at tt and ff took 4.5 and 25 minutes. The benches keep the default tolerances and refuse an unsettled state.
+     - The operating-point checks of every deck. band_low, band_high and noise_10k at ss stand in signoff/pending.
+   * - C3
+     - The mismatch bench read samples from the transient fallback.
+     - serious
+     - The mismatch bench now releases reset at 50 us, settles for 400 ms and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose input-node shift exceeds 150 mV.
+     - mismatch.cm_err_mv over 30 samples. 15 samples are refused today (signoff/pending).
+   * - C4
+     - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
+     - serious
+     - The reference drains go to vss, and a small tail bypass on vcm breaks the outputs-at-vdd state instead. The pair runs at 1.6 uA as 45u/1.5u, which has less gate current per um2 than 45u/2.2u.
+     - noise.vn_10k_nv: 89.4 at tt, 97.5 at ff, with each group's share. ss has no operating point.
+   * - C5
+     - The common-mode loop crossed over on a shelf at ff (55.9 deg).
+     - serious
+     - 2 MOhm of degeneration in each DDA pair.
+     - loop_cm.pm_deg: 114 deg at tt, 111 at ss, 106 at ff. Its cost in cm_error is open (C1 row above).
+   * - C6
+     - Reset-mode margin of 34.7 deg at ff.
+     - serious
+     - Open. Stage 2 at 0.8 uA lifted it on the schematic (32.8 deg at tt), the extracted core gives 26 deg at tt. A 1 MOhm reset path is designed but not merged.
+     - loop_dm.pm_reset_deg at every corner (signoff/pending, reset_margin).
+   * - C7
+     - sg13_hv_nmos in the bias and the pseudo-resistor.
+     - serious
+     - Open, listed in signoff/pending (input_node).
+     - The device list of cir/.
+   * - C8
+     - DDA tail in triode at the ss swing peaks.
+     - minor
+     - DDA devices 40u/1u in four fingers (IC 0.08).
+     - thd.cm_ripple_mv: 2.9 mV at ss against 7.6 mV before.
+   * - C9
+     - Unequal fingers against the matching rule.
+     - minor
+     - One 1u/8u finger for the NMOS family (loads, cmc diode, M5) at 0.2 uA each, and one 8u/4u finger for the vbp family (tail, stage-2 loads, DDA tails) at 0.1 uA each.
+     - LVS of the drawn core (match), and the mismatch bench.
+   * - C10
+     - Noise groups by hierarchical names that an extracted netlist lacks.
+     - minor
+     - telota/noise.py groups the core's devices by the nets they touch, with drain and source in either order, and fails when more than 5 % of the noise power falls in no group.
+     - tests/test_noise.py (hierarchical and flat netlists give the same groups), and the noise bench on the extracted core.
+   * - C11
+     - Result tables typed by hand.
+     - minor
+     - telota/results.py writes the README's table from spec/values.csv and the sign-off's own status.
+     - tests/test_results.py.
+   * - C12
+     - make sim stopped at the first failing bench.
+     - minor
+     - make sim runs every bench, reports each and fails at the end, with CORNER, TEMP and VDD as knobs.
+     - make sim CORNER=ss TEMP=0.

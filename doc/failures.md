@@ -65,3 +65,11 @@ With each 368 um rhigh drawn as one PCell with seven bends, LVS reported 752.5 u
 ## Coupling between d1p and d1n
 
 The first extraction gave 53 fF between d1p and d1n and 41 fF between cmc and d1n, but only 4 fF between cmc and d1p (`signoff extract signoff/telota_core.toml telota_core`). The Metal3 tracks of each channel were in alphabetical order, so the two stage-1 outputs ran side by side across the whole block, and every trunk sat on one side. The tracks of each p and n pair now lie at the two ends of their channel with the other nets between them, and the n nets have their trunks on the right-hand side of the block. The coupling between d1p and d1n fell to 11 fF.
+
+## Operating point against the settled state of the input node
+
+After the pair moved to 45u/1.5u at 1.6 uA, the closed bench's operating point at tt put xp 181 mV above outn, so the bench refused it, while the mismatch bench's 400 ms settle of the same nominal circuit gave -32 mV. Scaling the gate-current sink by 10 % moved the operating point from +181 to -84 mV at tt and out of budget at ff, which shows that the operating point follows the solver and not the circuit. The cause is the replica of the first circuit, which no longer tracks the pair's gate current over the corners, together with pA nodes that the default abstol does not resolve. It stays open in signoff/pending (input_node).
+
+## Settled mismatch samples
+
+Read after a 400 ms settle, half of the 30 samples at tt still drift by 0.1 to 0.25 mV over the last 50 ms, and the nominal circuit drifts by 0.24 mV, so part of the drift is the default tolerance on the pA nodes. Two refused samples read 17.5 and 19.7 mV of common-mode error. It stays open in signoff/pending (cm_error).
