@@ -36,10 +36,9 @@ XM2 vsource vpr vss vss sg13_hv_nmos w=1u l=10u  ; IC 0.08, one sink unit feedin
 * gate-current sink
 XM3 a vlk vss vss sg13_hv_nmos w=6u l=10u ng=6  ; IC 4e-4, 6/5 of the replica diode because the replica runs 15 % below the input pair in the amplifier, thick oxide and long for pA matching
 
-* reset switch and a dummy on a
-* The dummy is thick oxide because an on thin-oxide dummy leaks pA of gate current into a.
-XM4 a rst b vss sg13_lv_nmos w=0.36u l=0.3u  ; triode when on, 19 kOhm at ss, smallest gate area that meets it
-XM5 a rstb a vss sg13_hv_nmos w=0.3u l=0.45u  ; dummy, takes back the channel charge XM4 leaves on a at release
-XM6 rstb rst vdd vdd sg13_lv_pmos w=0.3u l=0.5u  ; dummy driver, digital
-XM7 rstb rst vss vss sg13_hv_nmos w=0.3u l=0.5u  ; dummy driver, thick oxide for low off leakage
+* reset path
+* The 1 MOhm rhigh keeps the feedback factor near Cf/(Cin+Cf) above 800 kHz in reset,
+* where the loop crosses over, and still settles the input node in microseconds.
+XM4 a rst reset vss sg13_lv_nmos w=0.36u l=0.3u  ; switch, 19 kOhm at ss
+XR1 reset b vss rhigh w=0.5u l=340u  ; 1.0 MOhm
 .ends telota_pr

@@ -21,29 +21,12 @@ Microwatt fully differential OTAs usually sense their output common mode with re
 
 ## Results
 
-The figures below come from `signoff run signoff/telota.toml` on the schematic (transistors, kit capacitors and estimated wire loads), run on 2026-12-24 with the files of this commit. The typical corner is tt (1.2 V, 27 C), the slow one ss (1.08 V, 0 C), the fast one ff (1.32 V, 70 C). Rows that are open stand in signoff/pending with their reason.
+The table below is written by `python3 -m telota.results` from the spec/values.csv and the status column of the last `signoff run` of each configuration, so no figure in it is typed. The typical corner is tt (1.2 V, 27 C), the slow one ss (1.08 V, 0 C), the fast one ff (1.32 V, 70 C). The Netlist column says what the sign-off simulated: "layout" is the extracted core alone, and in the amplifier's rows the core is extracted while the pseudo-resistors and the bias stay schematic. A row with an empty cell gave no value there, and every such row stands in signoff/pending with its reason.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Supply current (tt only) | at most 10 uA | 5.03 uA | | | met |
-| Open-loop DC gain | at least 62 dB | 69.4 dB | 70.1 dB | 68.2 dB | met |
-| Differential phase margin | at least 55 deg | 113.0 deg | no operating point | 116.8 deg | open (ss) |
-| Common-mode phase margin | at least 50 deg | 125.2 deg | no operating point | 55.9 deg | open (ss) |
-| Input-referred noise at 10 kHz | at most 100 nV/rtHz | 95.5 | no operating point | 119 | open (ss, ff) |
-| THD at 1 kHz, 0.8 Vpp | at most -60 dB | -73.6 dB | -69.3 dB | -78.3 dB | met |
-| Output common-mode error, worst of 30 samples at tt | at most 15 mV | 13.7 mV | | | met |
-| Closed-loop gain at 1 kHz (function_tt, function) | 19.5 to 20.5 dB | 19.95 dB | 19.95 dB | 19.93 dB | met |
-| Lower -3 dB frequency | at most 100 Hz | 38.8 Hz | no operating point | 54.0 Hz | open (ss) |
-| Upper -3 dB frequency | at least 20 kHz | 79.6 kHz | no operating point | 76.2 kHz | open (ss) |
-| Start-up, supply ramp and outputs held at vdd | at most 200 us | 16.4, 23.1 us | 20.1, 23.0 us | 11.8, 22.4 us | met |
-| Model against transistors, bandwidth error | at most 10 % | | | | not built |
-| Pseudo-resistor third harmonic (project row, ff only) | at most -66 dB | | | -87.5 dB | met |
-| Offset, worst of 30 samples (stretch) | at most 10 mV | 29.4 mV | | | missed |
-| Supply current (stretch) | at most 6 uA | 5.03 uA | | | met |
+<!-- results start -->
+<!-- results end -->
 
-At ss no bench that starts from an operating point gets one. Newton, gmin stepping and source stepping fail on the pA nodes of the two pseudo-resistor chains, and ngspice's transient fallback leaves the amplifier in a dead state, which the benches' own checks refuse. Transient benches (thd, startup) work at ss. At ff the closed and noise benches reach their operating point only through that fallback, so their ff figures may be unsettled (signoff notes it).
-
-Other figures from the same run at tt: differential crossover 112 kHz, reset-mode margin 40.6 deg at 2.5 MHz (34.7 deg at ff), common-mode crossover 463 kHz, input-node shift V(xp) - V(outn) of -12 mV, output common-mode ripple at 0.8 Vpp of 0.34 mV (8.0 mV at ss), output swing 0.248 to 0.646 V per side. The noise at tt splits into the input pair (70 nV/rtHz), the loads (45), the DDA (35) and the pseudo-resistors with their sinks (30).
+The input node is the open part of the design. Its DC level rests on the balance of the input pair's gate current and a sink of pA, and the operating point that ngspice finds for it is not yet the settled one (doc/design_review.rst, C1 and C2). The band rows at tt and ss, noise at ss and the 30-sample common-mode row stand open for that reason.
 
 ## Key parameters
 
@@ -54,7 +37,7 @@ Other figures from the same run at tt: differential crossover 112 kHz, reset-mod
 | Input and output common mode | 0.45 V (vcm) |
 | Load | 1 pF per output |
 | Bias reference | 100 nA into iref |
-| Devices | sg13_lv MOS in the OTA, cap_cmim, rhigh in the DDA, sg13_hv_nmos for the pA sinks of the pseudo-resistor |
+| Devices | sg13_lv MOS in the OTA, cap_cmim, rhigh in the DDA, sg13_hv_nmos for the pA sinks of the pseudo-resistor (listed in signoff/pending) |
 
 ## Signal interface
 
@@ -73,13 +56,13 @@ Other figures from the same run at tt: differential crossover 112 kHz, reset-mod
 |---|---|
 | cir/telota.spice | top cell: Cin (ten 200 fF units a side), Cf, two telota_pr, telota_core, telota_bias and the estimated wire loads. telota_loop keeps the OTA outputs apart from the outputs, so that a bench can break both loops there. |
 | cir/telota_core.spice | stage 1, stage 2 and the DDA wired together |
-| cir/telota_stage1.spice | PMOS pair (45 um x 2.2 um), PMOS tail, NMOS loads driven wholly by cmc |
-| cir/telota_stage2.spice | NMOS common source, PMOS loads, 3 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
-| cir/telota_cmfb.spice | two PMOS pairs on split tails with 1 MOhm rhigh degeneration, sense drains into the cmc diode, reference drains half into each d1 |
+| cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.6 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
+| cir/telota_stage2.spice | NMOS common source at 0.8 uA, PMOS loads, 3 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
+| cir/telota_cmfb.spice | two PMOS pairs on split tails with 2 MOhm rhigh degeneration, sense drains into the cmc diode, reference drains to vss |
 | cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, pseudo-resistor bias and the gate-current replica |
 | cir/telota_pr.spice | eight back-to-back pseudo-resistor elements with level-shifted gates, the gate-current sink and the reset switch |
 
-The DDA carries two ports more than a plain CMFB block (d1p and d1n). Its reference side feeds half its current into each stage-1 output, which keeps the DDA symmetric for the load ratio and lifts d1 when the outputs stick at vdd (doc/failures.md).
+Stage 1 takes vcm as a port for its tail bypass. The bypass carries the tail current into d1 whenever the pair's gates rise well above vcm, which turns stage 2 on when the outputs stick at vdd. While the input nodes sit near vcm it takes a few nA (doc/failures.md).
 
 ## Layout
 
@@ -89,9 +72,9 @@ The OTA core with its CMFB is drawn as one flat cell, telota_core, by layout/tel
 
 | Rows, from the bottom | Contents |
 |---|---|
-| three NMOS rows | the stage-1 loads, the cmc diode, XMk and M5 as one family of 1 um by 8 um fingers, with the nulling devices and the start-up pull-downs at the ends of the shortest row |
+| three NMOS rows | the stage-1 loads, the cmc diode and M5 as one family of 1 um by 8 um fingers, with the nulling devices at the ends of the shortest row |
 | three PMOS rows | the vbp family (tail, stage-2 loads and the four DDA tails) in one merged NWell on vdd |
-| pair row | the input pair in its well on tail, with the DDA's p half on its left and the mirrored n half on its right, each DDA device in the well of its own source, and XMku |
+| pair row | the input pair and the tail bypass in their well on tail, with the DDA's p half on its left and the mirrored n half on its right, each DDA device in the well of its own source |
 | top | the two Miller capacitors with the four rhigh pieces between them |
 
 Every device of a family is mirror-symmetric about the centre of its row, and the p and n devices of each pair (XM3p and XM3n, for example) share their rows. The input pair lies in one row in common-centroid order with a dummy at each end. An odd finger count has no common centroid in a full row, so the middle slot holds a dummy as well. The four DDA tails sit together at the centre of one row. Dummies are tied to vss or vdd, except those of the pair, which lie wholly on tail because p+ at vdd would be forward biased into the tail well. Each rhigh piece is drawn as straight bars in series, because Magic counts the bends of a bent resistor as length (doc/failures.md).
@@ -100,14 +83,12 @@ Every drain and gate is brought up to Metal2 and goes on a vertical stub to its 
 
 | Figure (signoff/telota_core.toml) | Value |
 |---|---|
-| Area (telota_core.area_um2) | 23,931 um2 |
+| Area (telota_core.area_um2) | printed by the run, 22,362 um2 at this commit |
 | DRC, kit's deck | no errors |
 | LVS | match |
-| Wiring capacitance (telota_core.wiring_fF) | 1,257 fF |
-| Open-loop DC gain, extracted, tt and ff | 70.9 dB and 69.9 dB (at least 62) |
 | Planted fault pair_dummy_on_signal | caught by LVS |
 
-The kit's density rules run only on a cell marked as a finished tile (density = true), so they are not judged on the core. The latch-up rules LU.a and LU.b run and pass. At ss the open-loop bench settles with both outputs well above vcm, on the schematic as well, and the row stands in signoff/pending.
+The kit's density rules run only on a cell marked as a finished tile (density = true), so they are not judged on the core. The latch-up rules LU.a and LU.b run and pass.
 
 ## Use
 
@@ -127,11 +108,12 @@ Other targets:
 |---|---|
 | make ispec CORNER=tt | Ispec and n of sg13_lv nmos and pmos, gate current per um and flicker density, into build/ispec/tt.json |
 | make size | first-cut W, L and IC of every device from the plan's gm, GBW and load targets, as SPICE lines. The adopted sizes in cir/ depart from it where doc/failures.md gives the reason (the NMOS early voltage above all). |
-| make sim CORNER=ss TEMP=0 | every bench at one corner through `signoff sim` |
+| make sim CORNER=ss TEMP=0 VDD=1.08 | every bench at one corner through `signoff sim`, reporting each and failing at the end if any failed |
 | make pr CORNER=ff | the pseudo-resistor block bench (about 2.5 minutes a corner) |
 | make layout | the core's GDS, build/gds/telota_core.gds (built in CI, never committed) |
 | make layout-png | the picture doc/telota_core.png |
 | make lvs | the GDS, then `signoff run signoff/telota_core.toml --only lvs` |
+| make crossings | the shortest benches at the crossings of the supply and temperature ranges, written to doc/crossings.md |
 
 make model and make datasheet are not built yet (signoff/pending).
 
