@@ -24,6 +24,11 @@ XCLn outn vss cap_cmim w=25.77u l=25.77u
 
 .nodeset v(outp)={vcm} v(outn)={vcm}
 
+* The default reltol lets a 0.45 V node wander by 0.45 mV, so the 0.1 mV drift check
+* needs a tighter one. It is set here alone because the operating points of the other
+* benches do not converge with it.
+.options reltol=1e-4
+
 * The input nodes settle in common mode with R (Cin + Cf + Cp), some 40 ms, so the
 * record runs 400 ms and its last 50 ms must hold still to 0.1 mV.
 .control

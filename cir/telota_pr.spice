@@ -34,7 +34,7 @@ XM1 vsource vsource vdd vdd sg13_lv_pmos w=1u l=10u  ; IC 0.07, diode for the el
 XM2 vsource vpr vss vss sg13_hv_nmos w=1u l=10u  ; IC 0.08, one sink unit feeding the diode
 
 * gate-current sink
-XM3 a vlk vss vss sg13_hv_nmos w=6u l=10u ng=6  ; IC 4e-4, 6/5 of the replica diode because the replica runs 15 % below the input pair in the amplifier, thick oxide and long for pA matching
+XM3 a vlk vss vss sg13_hv_nmos w=5u l=10u ng=5  ; IC 4e-4, five units like the replica diode, which the 45u/1.5u pair leaks as much as at tt, thick oxide and long for pA matching
 
 * reset path
 * The 1 MOhm rhigh keeps the feedback factor near Cf/(Cin+Cf) above 800 kHz in reset,
