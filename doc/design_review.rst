@@ -101,37 +101,37 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C1
      - The DC state of xp and xn rests on a pA residual (gate current less sink) through a current-limited chain.
      - serious
-     - Open. The pair changed to 45u/1.5u at 1.6 uA, and the replica of the first circuit does not track it over the corners: the settled shift is -32 mV at tt nominal and -46 to -188 mV over 30 samples. A replica at the pair's current per square and lv sinks on a lifted rail were tried in a branch of the work and are not merged (signoff/pending, input_node).
+     - Partly open. The pair changed to 45u/1.5u at 1.6 uA, and the sink is now matched one to one to the replica diode. After a 400 ms settle the shift is -30 mV at tt, -13 mV at ss and -86 mV at ff (nominal), and -17 to -55 mV over 29 samples at tt. The replica is still a stack of another shape than the pair, the sinks are still thick oxide, and the chain's current capacity was not raised (signoff/pending, input_node).
      - mismatch prints each side's shift after a 400 ms settle (shift_p_mv, shift_n_mv). closed prints the shift of its operating point.
    * - C2
      - No operating point at ss, and default tolerances do not resolve pA.
      - serious
-     - Open. abstol 1e-15 alone, abstol 1e-14 with gear, and optran with 1 ms and 10 us steps to 300 ms were tried on the closed bench. None reached a settled operating point at ss, and the runs that did at tt and ff took 4.5 and 25 minutes. The benches keep the default tolerances and refuse an unsettled state.
-     - The operating-point checks of every deck. band_low, band_high and noise_10k at ss stand in signoff/pending.
+     - Partly open. abstol 1e-15 alone, abstol 1e-14 with gear, reltol 1e-4, and optran with 1 ms and 10 us steps to 300 ms were tried on the closed bench. optran reached a settled operating point at tt and ff in 4.5 and 25 minutes, too long for CI, and failed at ss. With the sink matched to the replica the default tolerances give the closed bench an operating point at every corner that agrees with the settled transient at tt (-30 mV) and ss (-13 mV) but not at ff (-38 against -86 mV). loop_dm and loop_cm still land dead at ss and refuse it.
+     - The operating-point checks of every deck. pm_dm and pm_cm at ss stand in signoff/pending.
    * - C3
      - The mismatch bench read samples from the transient fallback.
      - serious
-     - The mismatch bench now releases reset at 50 us, settles for 400 ms and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose input-node shift exceeds 150 mV.
-     - mismatch.cm_err_mv over 30 samples. 15 samples are refused today (signoff/pending).
+     - The mismatch bench now releases reset at 50 us, settles for 400 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose input-node shift exceeds 150 mV.
+     - mismatch.cm_err_mv over 30 samples: 29 settle, one stops with a time-step error, and the worst reads 20.0 mV (signoff/pending).
    * - C4
      - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
      - serious
      - The reference drains go to vss, and a small tail bypass on vcm breaks the outputs-at-vdd state instead. The pair runs at 1.6 uA as 45u/1.5u, which has less gate current per um2 than 45u/2.2u.
-     - noise.vn_10k_nv: 89.4 at tt, 97.5 at ff, with each group's share. ss has no operating point.
+     - noise.vn_10k_nv: 78.3 at tt, 70.6 at ss and 102.3 at ff, with each group's share (doc/attempts/noise_10k.md).
    * - C5
      - The common-mode loop crossed over on a shelf at ff (55.9 deg).
      - serious
      - 2 MOhm of degeneration in each DDA pair.
-     - loop_cm.pm_deg: 114 deg at tt, 111 at ss, 106 at ff. Its cost in cm_error is open (C1 row above).
+     - loop_cm.pm_deg: 114 deg at tt and 106 at ff. Its cost in cm_error is open: 1 MOhm gave 17.3 mV worst on the schematic against 20.0 mV, and 59 deg of pm_cm at ff.
    * - C6
      - Reset-mode margin of 34.7 deg at ff.
      - serious
-     - Open. Stage 2 at 0.8 uA lifted it on the schematic (32.8 deg at tt), the extracted core gives 26 deg at tt. A 1 MOhm reset path is designed but not merged.
-     - loop_dm.pm_reset_deg at every corner (signoff/pending, reset_margin).
+     - A 1 MOhm rhigh in series with the reset switch, so that the feedback factor returns to Cf/(Cin+Cf) above 800 kHz. The dummy switch and its driver went with it, and the start-up rows still hold.
+     - loop_dm.pm_reset_deg: 78.7 deg at tt and 64.9 deg at ff on the extracted core. ss has no operating point (pm_dm row).
    * - C7
      - sg13_hv_nmos in the bias and the pseudo-resistor.
      - serious
-     - Open, listed in signoff/pending (input_node).
+     - Open, listed in signoff/pending (input_node). lv sinks at negative Vgs on a lifted rail were tried and not finished.
      - The device list of cir/.
    * - C8
      - DDA tail in triode at the ss swing peaks.
