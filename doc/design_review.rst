@@ -28,17 +28,17 @@ First review
    * - R3
      - With the outputs at vdd and reset high the pair and the loads are off, and the state can hold.
      - serious
-     - Every stage-1 load is on cmc, and the DDA reference side feeds half its current into each d1, which lifts d1 when the outputs are high.
+     - Every stage-1 load is on cmc, and a small bypass from the stage-1 tail into d1, with its gate on vcm, carries the tail current whenever the pair's gates rise well above vcm.
      - startup.t_settle_us, second run (outputs held at vdd, reset high).
    * - R4
      - Load current mismatch through a weak common-mode loop gives tens of mV of output common-mode error.
      - serious
-     - Whole load on cmc, the cmc diode, loads and M5 on one finger width, length and density, and a degenerated DDA whose gain is doubled by the reference path.
+     - Whole load on cmc, and the cmc diode, loads and M5 on one finger width, length and density.
      - mismatch.cm_err_mv over 30 samples at tt. The nominal value at ss and ff is printed by the same bench.
    * - R5
      - The DDA saturates at 0.8 Vpp and lets the output common mode move.
      - serious
-     - Split tails with a 1 MOhm rhigh degeneration between the sources, linear over 0.25 V. A triode MOS degeneration was tried first and failed (doc/failures.md).
+     - Split tails with a 2 MOhm rhigh degeneration between the sources, linear over 0.25 V. A triode MOS degeneration was tried first and failed (doc/failures.md).
      - thd.cm_ripple_mv and the per-side extremes at every corner.
    * - R6
      - An NMOS nulling resistor at the output end is cut off at the swing peaks.
@@ -58,7 +58,7 @@ First review
    * - R9
      - Phase margin in reset, with Cf shorted and Cin on the output.
      - minor
-     - Nulling device sized so that its zero sits near the output pole in reset.
+     - Nulling device sized so that its zero sits near the output pole in reset, and a 1 MOhm reset path (C6).
      - loop_dm.pm_reset_deg at every corner.
 
 Second review
