@@ -5,6 +5,13 @@ import pytest
 from telota import noise
 from telota.netlist import devices
 
+TOP = """.subckt telota_loop inp inn outp outn vdd vss
+Xcore xp xn outp outn vdd vss telota_core
+.ends
+Rsp sp inp 1k
+Xdut inp inn outp outn vdd vss telota_loop
+"""
+
 HIERARCHICAL = """test deck
 .subckt stage1 ip in d1p d1n cmc vdd vss
 XM0 tail vb vdd vdd sg13_lv_pmos w=8u l=4u
@@ -18,12 +25,8 @@ X1 ip in d1p d1n cmc vdd vss stage1
 XM5p op d1p vss vss sg13_lv_nmos w=5u l=8u
 XMc cmc cmc vss vss sg13_lv_nmos w=2u l=8u
 .ends
-.subckt telota_loop inp inn outp outn vdd vss
-Xcore xp xn outp outn vdd vss telota_core
-.ends
-Rsp sp inp 1k
-Xdut inp inn outp outn vdd vss telota_loop
-"""
+""" + TOP
+
 
 # the same core as an extraction writes it: flat, renumbered, x1/tail as x1_tail, some drains and sources swapped
 FLAT = """test deck
@@ -37,12 +40,8 @@ X4 d1p cmc vss vss sg13_lv_nmos w=8u l=8u
 X9 x1_tail vb vdd vdd sg13_lv_pmos w=8u l=4u
 C0 d1p vss 1.2f
 .ends
-.subckt telota_loop inp inn outp outn vdd vss
-Xcore xp xn outp outn vdd vss telota_core
-.ends
-Rsp sp inp 1k
-Xdut inp inn outp outn vdd vss telota_loop
-"""
+""" + TOP
+
 
 
 def groups_of(tmp_path, text, name="deck.sp"):
