@@ -26,9 +26,9 @@ XCf drive a cap_cmim w=11.49u l=11.49u
 * Its gate current is copied into a by iinput after the first operating point,
 * so the swing on a does not modulate it. The device is switched off before the
 * transient because its pA gate current beside a 1 uA channel stalls the time step.
-XMin indrain ingate insource insource sg13_lv_pmos w=45u l=2.2u ng=5
+XMin indrain ingate insource insource sg13_lv_pmos w=45u l=1.5u ng=5
 vingate ingate 0 {vcm}
-iinsource 0 insource 1u
+iinsource 0 insource 1.6u
 vindrain indrain 0 0.35
 iinput 0 a dc 0
 
