@@ -13,8 +13,7 @@ Vsp sp 0 {vcm}
 Vsn sn 0 {vcm}
 Rsp sp inp 1k
 Rsn sn inn 1k
-Vsel sel 0 0
-Brst rstd 0 v = v(vdd) * v(sel)
+Vrst rstd 0 0
 Rrst rstd rst 1k
 
 Xdut inp inn outp outn op on vcm iref rst vdd vss telota_loop
@@ -29,7 +28,7 @@ Iin 0 outn dc 0 ac 0
 XCLp outp vss cap_cmim w=25.77u l=25.77u
 XCLn outn vss cap_cmim w=25.77u l=25.77u
 
-.nodeset v(op)={vcm} v(on)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.xp)={vcm} v(xdut.xn)={vcm}
+.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.xp)={vcm} v(xdut.xn)={vcm}
 .include benches/nodeset.inc
 
 .control

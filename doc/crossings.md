@@ -54,22 +54,22 @@ shift_mv = -86.18, outp_v = 0.4486, outn_v = 0.4486, gain_1k_db = 19.95, f_low_h
 
 Command: `signoff sim signoff/telota.toml pr --corner ss --out build/crossings/pr_ss_temp=70 --at temp=70`
 
-shift_mv = 16.18, ig_input_pa = 4.498, ig_replica_pa = 3.711, i_sink_pa = 3.722, sink_ratio = 0.8276, r_switch_off_gohm = 2.412e+04, idd_pr_na = 5.884, idd_bias_na = 207.8, idd_two_pr_na = 11.77, v_vbp = 0.7443, v_vrz = 0.6031, v_vpr = 0.4053, v_vlk = 0.1467, r_pr_gohm = 23.63, f_low_hz = 33.68, r_switch_on_kohm = 18.43, a_reset = 0.45, a_released = 0.4483, a_settled = 0.4662, inject_mv = -1.678, shift_settled_mv = 16.22, v1_mv = 197.1, i1_pa = 8.06, i3_pa = 0.1009, hd3_out_db = -77.34, dc_walk_mv = 0.09184
+shift_mv = 1.683, ig_input_pa = 3.887, ig_replica_pa = 3.711, i_sink_pa = 3.724, sink_ratio = 0.9581, r_switch_off_gohm = 2.535e+04, idd_pr_na = 5.884, idd_bias_na = 207.8, idd_two_pr_na = 11.77, v_vbp = 0.7443, v_vrz = 0.6031, v_vpr = 0.4053, v_vlk = 0.1467, r_pr_gohm = 23.66, f_low_hz = 33.63, r_switch_on_kohm = 18.43, a_reset = 0.45, a_released = 0.4483, a_settled = 0.4519, inject_mv = -1.681, shift_settled_mv = 1.861, v1_mv = 197.1, i1_pa = 8.06, i3_pa = 0.101, hd3_out_db = -77.33, dc_walk_mv = -0.9241
 
 ## pr, ff, 1.08 V, 0 C
 
 Command: `signoff sim signoff/telota.toml pr --corner ff --out build/crossings/pr_ff_vdd=1.08_temp=0 --at vdd=1.08 --at temp=0`
 
-shift_mv = 65.94, ig_input_pa = 23.03, ig_replica_pa = 18.05, i_sink_pa = 18.08, sink_ratio = 0.7853, r_switch_off_gohm = 2659, idd_pr_na = 6.229, idd_bias_na = 209.4, idd_two_pr_na = 12.46, v_vbp = 0.7868, v_vrz = 0.4992, v_vpr = 0.4286, v_vlk = 0.2771, r_pr_gohm = 16.01, f_low_hz = 49.7, r_switch_on_kohm = 8.824, a_reset = 0.45, a_released = 0.4474, a_settled = 0.5161, inject_mv = -2.62, shift_settled_mv = 66.12, v1_mv = 195.8, i1_pa = 11.19, i3_pa = 0.1981, hd3_out_db = -71.43, dc_walk_mv = 5.794
+shift_mv = 35.13, ig_input_pa = 21.09, ig_replica_pa = 18.05, i_sink_pa = 18.08, sink_ratio = 0.8572, r_switch_off_gohm = 3024, idd_pr_na = 6.232, idd_bias_na = 209.4, idd_two_pr_na = 12.46, v_vbp = 0.7868, v_vrz = 0.4992, v_vpr = 0.4286, v_vlk = 0.2771, r_pr_gohm = 15.81, f_low_hz = 50.35, r_switch_on_kohm = 8.824, a_reset = 0.45, a_released = 0.4474, a_settled = 0.4853, inject_mv = -2.631, shift_settled_mv = 35.29, v1_mv = 195.8, i1_pa = 11.38, i3_pa = 0.213, hd3_out_db = -70.8, dc_walk_mv = 2.304
 
 ## pr, ff, 1.08 V, 70 C
 
 Command: `signoff sim signoff/telota.toml pr --corner ff --out build/crossings/pr_ff_vdd=1.08_temp=70 --at vdd=1.08 --at temp=70`
 
-shift_mv = 51.27, ig_input_pa = 25.29, ig_replica_pa = 21.24, i_sink_pa = 21.37, sink_ratio = 0.845, r_switch_off_gohm = 1445, idd_pr_na = 6.362, idd_bias_na = 210.5, idd_two_pr_na = 12.72, v_vbp = 0.8401, v_vrz = 0.4156, v_vpr = 0.323, v_vlk = 0.1344, r_pr_gohm = 15.5, f_low_hz = 51.33, r_switch_on_kohm = 9.946, a_reset = 0.45, a_released = 0.4472, a_settled = 0.5013, inject_mv = -2.821, shift_settled_mv = 51.31, v1_mv = 195.9, i1_pa = 11.59, i3_pa = 0.1326, hd3_out_db = -74.92, dc_walk_mv = 1.359
+shift_mv = 19.57, ig_input_pa = 23.24, ig_replica_pa = 21.24, i_sink_pa = 21.36, sink_ratio = 0.9192, r_switch_off_gohm = 1622, idd_pr_na = 6.369, idd_bias_na = 210.5, idd_two_pr_na = 12.74, v_vbp = 0.8401, v_vrz = 0.4156, v_vpr = 0.323, v_vlk = 0.1344, r_pr_gohm = 15.51, f_low_hz = 51.31, r_switch_on_kohm = 9.946, a_reset = 0.45, a_released = 0.4472, a_settled = 0.4697, inject_mv = -2.832, shift_settled_mv = 19.73, v1_mv = 195.9, i1_pa = 11.67, i3_pa = 0.1131, hd3_out_db = -76.3, dc_walk_mv = -0.5271
 
 ## pr, ff MOS, wcs res and cap
 
 Command: `signoff sim signoff/telota.toml pr --corner ff --out build/crossings/pr_passives, then run.sp with res_wcs and cap_wcs`
 
-shift_mv = 52.44, ig_input_pa = 25.29, ig_replica_pa = 21.29, i_sink_pa = 21.42, sink_ratio = 0.847, r_switch_off_gohm = 1438, idd_pr_na = 6.537, idd_bias_na = 211.4, idd_two_pr_na = 13.07, v_vbp = 1.08, v_vrz = 0.4163, v_vpr = 0.3232, v_vlk = 0.1345, r_pr_gohm = 15.99, f_low_hz = 49.77, r_switch_on_kohm = 5.666, a_reset = 0.4501, a_released = 0.4463, a_settled = 0.5025, inject_mv = -3.81, shift_settled_mv = 52.5, v1_mv = 196.7, i1_pa = 11.24, i3_pa = 0.1305, hd3_out_db = -75.09, dc_walk_mv = 0.9174
+shift_mv = 19.65, ig_input_pa = 23.24, ig_replica_pa = 21.29, i_sink_pa = 21.42, sink_ratio = 0.9214, r_switch_off_gohm = 1621, idd_pr_na = 6.549, idd_bias_na = 211.4, idd_two_pr_na = 13.1, v_vbp = 1.08, v_vrz = 0.4163, v_vpr = 0.3232, v_vlk = 0.1345, r_pr_gohm = 16.03, f_low_hz = 49.66, r_switch_on_kohm = 5.666, a_reset = 0.4501, a_released = 0.4462, a_settled = 0.4698, inject_mv = -3.819, shift_settled_mv = 19.84, v1_mv = 196.7, i1_pa = 11.31, i3_pa = 0.1091, hd3_out_db = -76.64, dc_walk_mv = -0.9812
