@@ -106,8 +106,8 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C2
      - No operating point at ss, and default tolerances do not resolve pA.
      - serious
-     - Partly open. abstol 1e-15 alone, abstol 1e-14 with gear, reltol 1e-4, and optran with 1 ms and 10 us steps to 300 ms were tried on the closed bench. optran reached a settled operating point at tt and ff in 4.5 and 25 minutes, too long for CI, and failed at ss. With the sink matched to the replica the default tolerances give the closed bench an operating point at every corner that agrees with the settled transient at tt (-30 mV) and ss (-13 mV) but not at ff (-38 against -86 mV). loop_dm and loop_cm still land dead at ss and refuse it.
-     - The operating-point checks of every deck. pm_dm and pm_cm at ss stand in signoff/pending.
+     - Partly open. abstol 1e-15 alone, abstol 1e-14 with gear, reltol 1e-4, and optran with 1 ms and 10 us steps to 300 ms were tried on the closed bench. optran reached a settled operating point at tt and ff in 4.5 and 25 minutes, too long for CI, and failed at ss. With the sink matched to the replica the default tolerances give the closed bench an operating point at every corner that agrees with the settled transient at tt (-30 mV) and ss (-13 mV) but not at ff (-38 against -86 mV). loop_dm and loop_cm landed dead at ss until their reset drive became a plain source in place of a behavioural one.
+     - The operating-point checks of every deck, and pm_dm, pm_cm, band_low, band_high and noise_10k at every corner. The settled state at ff is still not the operating point (signoff/pending, input_node).
    * - C3
      - The mismatch bench read samples from the transient fallback.
      - serious
@@ -122,12 +122,12 @@ The first amplifier that met its typical rows was read and probed. Each row give
      - The common-mode loop crossed over on a shelf at ff (55.9 deg).
      - serious
      - 2 MOhm of degeneration in each DDA pair.
-     - loop_cm.pm_deg: 114 deg at tt and 106 at ff. Its cost in cm_error is open: 1 MOhm gave 17.3 mV worst on the schematic against 20.0 mV, and 59 deg of pm_cm at ff.
+     - loop_cm.pm_deg: 114 deg at tt, 111 at ss and 106 at ff. Its cost in cm_error is open: 1 MOhm gave 17.3 mV worst on the schematic against 20.0 mV, and 59 deg of pm_cm at ff.
    * - C6
      - Reset-mode margin of 34.7 deg at ff.
      - serious
      - A 1 MOhm rhigh in series with the reset switch, so that the feedback factor returns to Cf/(Cin+Cf) above 800 kHz. The dummy switch and its driver went with it, and the start-up rows still hold.
-     - loop_dm.pm_reset_deg: 78.7 deg at tt and 64.9 deg at ff on the extracted core. ss has no operating point (pm_dm row).
+     - loop_dm.pm_reset_deg: 78.7 deg at tt, 86.9 at ss and 64.9 at ff on the extracted core.
    * - C7
      - sg13_hv_nmos in the bias and the pseudo-resistor.
      - serious

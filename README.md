@@ -53,7 +53,7 @@ From `signoff run signoff/telota_core.toml` at commit 4a82487 (build/signoff/tel
 | Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 70.92 dB | 71.64 dB | 69.7 dB | layout | met |
 <!-- results end -->
 
-The input node is the open part of the design. Its DC level rests on the balance of the input pair's gate current and a sink of pA, and the operating point that ngspice finds for it is not yet the settled one (doc/design_review.rst, C1 and C2). The band rows at tt and ss, noise at ss and the 30-sample common-mode row stand open for that reason.
+The input node is the open part of the design. Its DC level rests on the balance of the input pair's gate current and a sink of pA, and the operating point that ngspice finds for it agrees with a settled transient at tt and ss but not at ff (doc/design_review.rst, C1 and C2). Noise at ff and the 30-sample common-mode row stand open, and signoff/pending gives their figures.
 
 ## Key parameters
 

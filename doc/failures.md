@@ -73,3 +73,7 @@ After the pair moved to 45u/1.5u at 1.6 uA, the closed bench's operating point a
 ## Settled mismatch samples
 
 Read after a 400 ms settle, half of the 30 samples at tt still drift by 0.1 to 0.25 mV over the last 50 ms, and the nominal circuit drifts by 0.24 mV, so part of the drift is the default tolerance on the pA nodes. Two refused samples read 17.5 and 19.7 mV of common-mode error. It stays open in signoff/pending (cm_error).
+
+## Behavioural reset drive in the loop benches
+
+loop_dm and loop_cm drove rst from a behavioural source, v(vdd) times a select voltage, so that the second run could assert reset at the supply level. At ss their operating points landed dead (outputs at a rail, supply current under 2 uA), while the closed bench with a plain source reached an operating point that agrees with the settled transient. A plain source that the control section raises to the supply level for the reset run gave both loop benches an operating point at every corner. The redundant nodesets of op and on, which the probe's 0 V sources tie to the outputs, were dropped at the same time.
