@@ -24,14 +24,14 @@ Microwatt fully differential OTAs usually sense their output common mode with re
 The table below is written by `python3 -m telota.results` from the spec/values.csv and the status column of the last `signoff run` of each configuration, so no figure in it is typed. The typical corner is tt (1.2 V, 27 C), the slow one ss (1.08 V, 0 C), the fast one ff (1.32 V, 70 C). The Netlist column says what the sign-off simulated: "layout" is the extracted core alone, and in the amplifier's rows the core is extracted while the pseudo-resistors and the bias stay schematic. A row with an empty cell gave no value there, and every such row stands in signoff/pending with its reason.
 
 <!-- results start -->
-From `signoff run signoff/telota.toml` at commit 4a82487 (build/signoff/telota/spec/values.csv).
+From `signoff run signoff/telota.toml` at commit a0559c7 (build/signoff/telota/spec/values.csv).
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Supply current into vdd, 1.2 V, 27 C, typical, transistors | at most 10 uA | 5.882 uA |  |  | schematic | met on the schematic |
 | Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 70.92 dB | 71.64 dB | 69.7 dB | schematic | met on the schematic |
-| Differential loop phase margin, closed-loop amplifier | at least 55 deg |  |  |  |  | not measured |
-| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg |  |  |  |  | not measured |
+| Differential loop phase margin, closed-loop amplifier | at least 55 deg | 120.2 deg | 122 deg | 117.5 deg | schematic | met on the schematic |
+| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 113.8 deg | 111.2 deg | 106 deg | schematic | met on the schematic |
 | Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78.26 nV/rtHz | 70.56 nV/rtHz | 102.3 nV/rtHz | schematic | missed on the schematic |
 | THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -73.72 dB | -70.13 dB | -78.07 dB | schematic | met on the schematic |
 | Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV |  |  |  |  | not measured |
@@ -43,10 +43,10 @@ From `signoff run signoff/telota.toml` at commit 4a82487 (build/signoff/telota/s
 | Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % |  |  |  |  | not measured |
 | Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV |  |  |  |  | not measured (stretch) |
 | Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 5.882 uA |  |  | schematic | met on the schematic (stretch) |
-| Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -75.14 dB | schematic | met on the schematic |
+| Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -76.66 dB | schematic | met on the schematic |
 | Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 0.1941 mV | 1.336 mV | 0.9471 mV | schematic | met on the schematic |
 
-From `signoff run signoff/telota_core.toml` at commit 4a82487 (build/signoff/telota_core/spec/values.csv).
+From `signoff run signoff/telota_core.toml` at commit a0559c7 (build/signoff/telota_core/spec/values.csv).
 
 | Row | Limit | tt | ss | ff | Netlist | Status |
 |---|---|---|---|---|---|---|
