@@ -8,7 +8,7 @@ BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ispec size sim crossings pr test signoff layout layout-png lvs model datasheet
+.PHONY: ispec size sim crossings opstudy pr test signoff layout layout-png lvs model datasheet
 
 ispec:
 	$(PYTHON) -m telota.ispec --corner $(CORNER)
@@ -40,6 +40,9 @@ test:
 
 crossings:
 	$(PYTHON) -m telota.crossings
+
+opstudy:
+	$(PYTHON) -m telota.opstudy
 
 pr:
 	signoff sim signoff/telota.toml pr --corner $(CORNER)

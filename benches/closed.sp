@@ -26,6 +26,9 @@ XCLn outn vss cap_cmim w=25.77u l=25.77u
 .include benches/nodeset.inc
 
 .control
+* The input nodes carry pA through gigaohm chains, which Newton and gmin stepping do
+* not resolve, so every operating point of this deck comes from a 400 ms transient.
+optran 0 0 0 10u 400m 0
 op
 
 * operating point check
@@ -46,6 +49,18 @@ print shift_mv
 let outp_v = v(outp)
 let outn_v = v(outn)
 print outp_v outn_v
+
+* settled check: 50 ms more from the operating point must not move either input node
+tran 100u 50m 0 1m
+let shift_p = v(xdut.xp) - v(outn)
+let shift_n = v(xdut.xn) - v(outp)
+let last = length(time) - 1
+let drift_p_mv = 1000 * abs(shift_p[last] - shift_p[0])
+let drift_n_mv = 1000 * abs(shift_n[last] - shift_n[0])
+print drift_p_mv drift_n_mv
+if drift_p_mv > 1 or drift_n_mv > 1
+  echo "Error: input nodes still move by more than 1 mV in 50 ms from the operating point"
+end
 
 * band
 ac dec 40 1 10meg
