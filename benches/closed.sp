@@ -27,40 +27,35 @@ XCLn outn vss cap_cmim w=25.77u l=25.77u
 
 .control
 * The input nodes carry pA through gigaohm chains, which Newton and gmin stepping do
-* not resolve, so every operating point of this deck comes from a 400 ms transient.
-optran 0 0 0 10u 400m 0
-op
+* not resolve, so every operating point of this deck comes from a 300 ms transient.
+optran 0 0 0 5u 300m 0
 
-* operating point check
-let vc = v(vcm)
-let shift = v(xdut.xp) - v(outn)
-let idd = -i(vdd)
-if abs(v(outp) - vc) > 0.03 or abs(v(outn) - vc) > 0.03
-  echo "Error: outputs not within 30 mV of vcm"
-end
-if abs(shift) > 0.15
-  echo "Error: input-node shift over 150 mV"
-end
-if idd < 2e-6
-  echo "Error: supply current under 2 uA"
-end
-let shift_mv = 1000 * shift
-print shift_mv
-let outp_v = v(outp)
-let outn_v = v(outn)
-print outp_v outn_v
-
-* settled check: 50 ms more from the operating point must not move either input node
+* operating point, then 50 ms from it that must not move either input node by 1 mV
 tran 100u 50m 0 1m
+let vc = v(vcm)[0]
 let shift_p = v(xdut.xp) - v(outn)
 let shift_n = v(xdut.xn) - v(outp)
+let isupply = -i(vdd)
 let last = length(time) - 1
+if abs(v(outp)[0] - vc) > 0.03 or abs(v(outn)[0] - vc) > 0.03
+  echo "Error: outputs not within 30 mV of vcm"
+end
+if abs(shift_p[0]) > 0.15 or abs(shift_n[0]) > 0.15
+  echo "Error: input-node shift over 150 mV"
+end
+if isupply[0] < 2e-6
+  echo "Error: supply current under 2 uA"
+end
 let drift_p_mv = 1000 * abs(shift_p[last] - shift_p[0])
 let drift_n_mv = 1000 * abs(shift_n[last] - shift_n[0])
 print drift_p_mv drift_n_mv
 if drift_p_mv > 1 or drift_n_mv > 1
   echo "Error: input nodes still move by more than 1 mV in 50 ms from the operating point"
 end
+let shift_mv = 1000 * shift_p[0]
+let outp_v = v(outp)[0]
+let outn_v = v(outn)[0]
+print shift_mv outp_v outn_v
 
 * band
 ac dec 40 1 10meg

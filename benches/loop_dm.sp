@@ -33,36 +33,36 @@ XCLn outn vss cap_cmim w=25.77u l=25.77u
 
 .control
 * The input nodes carry pA through gigaohm chains, which Newton and gmin stepping do
-* not resolve, so every operating point of this deck comes from a 400 ms transient.
-optran 0 0 0 10u 400m 0
+* not resolve, so every operating point of this deck comes from a 300 ms transient.
+optran 0 0 0 5u 300m 0
 let runs = 0
 
 * normal mode, then reset
 while runs < 2
-  op
-  let vc = v(vcm)
-  let supply = v(vdd)
-  set supply = $&supply
-  if abs(v(outp) - vc) > 0.03 or abs(v(outn) - vc) > 0.03
+  * operating point, then 50 ms from it that must not move either input node by 1 mV
+  tran 100u 50m 0 1m
+  let vc = v(vcm)[0]
+  let shift_p = v(xdut.xp) - v(outn)
+  let shift_n = v(xdut.xn) - v(outp)
+  let isupply = -i(vdd)
+  let last = length(time) - 1
+  if abs(v(outp)[0] - vc) > 0.03 or abs(v(outn)[0] - vc) > 0.03
     echo "Error: outputs not within 30 mV of vcm"
   end
-  if -i(vdd) < 2e-6
+  if abs(shift_p[0]) > 0.15 or abs(shift_n[0]) > 0.15
+    echo "Error: input-node shift over 150 mV"
+  end
+  if isupply[0] < 2e-6
     echo "Error: supply current under 2 uA"
   end
-
-  * settled check in normal mode: 50 ms more from the operating point must not move either input node
-  if runs = 0
-    tran 100u 50m 0 1m
-    let shift_p = v(xdut.xp) - v(outn)
-    let shift_n = v(xdut.xn) - v(outp)
-    let last = length(time) - 1
-    let drift_p_mv = 1000 * abs(shift_p[last] - shift_p[0])
-    let drift_n_mv = 1000 * abs(shift_n[last] - shift_n[0])
-    print drift_p_mv drift_n_mv
-    if drift_p_mv > 1 or drift_n_mv > 1
-      echo "Error: input nodes still move by more than 1 mV in 50 ms from the operating point"
-    end
+  let drift_p_mv = 1000 * abs(shift_p[last] - shift_p[0])
+  let drift_n_mv = 1000 * abs(shift_n[last] - shift_n[0])
+  print drift_p_mv drift_n_mv
+  if drift_p_mv > 1 or drift_n_mv > 1
+    echo "Error: input nodes still move by more than 1 mV in 50 ms from the operating point"
   end
+  let supply = v(vdd)[0]
+  set supply = $&supply
 
   * voltage injection
   alter Vip acmag=0.5
@@ -90,8 +90,10 @@ while runs < 2
     wrdata loop_dm_reset_irun.dat vcur icur
   end
 
-  * reset asserted at the supply level for the second run
+  * reset asserted at the supply level for the second run, whose operating point
+  * Newton finds, because the closed switch holds the input nodes
   alter Vrst dc = $supply
+  optran 1 1 1 100n 10u 0
   let runs = runs + 1
 end
 .endc

@@ -2,9 +2,8 @@
 
 The mismatch bench gives, for each case, the input-node shifts after reset is
 released and 400 ms of settling. Each case's deck is then rerun with reset held
-low and its control section replaced by a series of operating points, one for
-each tolerance, integration method and op path. The table goes to
-doc/op_study.md, which this script writes.
+low, once for each tolerance, integration method and op path, in a fresh ngspice
+each time. The table goes to doc/op_study.md, which this script writes.
 """
 
 import argparse
@@ -20,7 +19,7 @@ CONFIG = "signoff/telota.toml"
 CASES = ("tt", "ff", "tt_sample_1", "tt_sample_2", "tt_sample_3")
 ABSTOLS = ("1e-12", "1e-14", "1e-15", "1e-16")
 METHODS = ("trap", "gear")
-TRANSIENT_OP = "optran 0 0 0 10u 400m 0"
+ADOPTED = "optran 0 0 0 5u 300m 0"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 PATHS = (
     ("Transient op finished", "transient op"),
@@ -32,16 +31,9 @@ PATHS = (
 def variants():
     for abstol in ABSTOLS:
         for method in METHODS:
-            yield f"abstol {abstol}, {method}", f"option reltol=1e-3 abstol={abstol} method={method}"
-    yield "abstol 1e-12, 400 ms transient op", f"option reltol=1e-3 abstol=1e-12 method=trap\n{TRANSIENT_OP}"
-    yield "abstol 1e-15, 400 ms transient op", f"option reltol=1e-3 abstol=1e-15 method=trap\n{TRANSIENT_OP}"
-
-
-def cases_of(label):
-    """The cases a variant runs on: the tight transient op takes some 25 minutes, so nominal only."""
-    if label.startswith("abstol 1e-15, 400 ms"):
-        return ("tt", "ff")
-    return CASES
+            yield f"abstol {abstol}, {method}", f"option reltol=1e-3 abstol={abstol} method={method} trtol=7"
+    yield "400 ms transient op, 10 us step", "option reltol=1e-3 abstol=1e-12 method=trap trtol=7\noptran 0 0 0 10u 400m 0"
+    yield "300 ms transient op, 5 us step, trtol 1", f"option reltol=1e-3 abstol=1e-12 method=trap trtol=1\n{ADOPTED}"
 
 
 def study_control(options):
@@ -131,8 +123,7 @@ def main(argv=None):
         (target / "run.log").write_text(result.stdout + result.stderr)
         return case, number, parse_op(result.stdout + result.stderr)
 
-    jobs = [(case, number, options) for case in settled
-            for number, (label, options) in enumerate(variants()) if case in cases_of(label)]
+    jobs = [(case, number, options) for case in settled for number, (_, options) in enumerate(variants())]
     ops = {}
     with ThreadPoolExecutor(max_workers=int(arguments.j)) as pool:
         for case, number, result in pool.map(study, jobs):

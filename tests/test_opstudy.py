@@ -42,7 +42,6 @@ def test_parse_without_both_shifts_is_a_failed_op():
     assert opstudy.cell({}, "failed") == "no op (failed)"
 
 
-def test_tight_transient_op_runs_on_nominal_cases_only():
-    labels = [label for label, _ in opstudy.variants()]
-    assert opstudy.cases_of(labels[0]) == opstudy.CASES
-    assert opstudy.cases_of(labels[-1]) == ("tt", "ff")
+def test_adopted_path_is_the_last_variant():
+    label, options = list(opstudy.variants())[-1]
+    assert "trtol=1" in options and opstudy.ADOPTED in options
