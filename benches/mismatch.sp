@@ -30,23 +30,23 @@ XCLn outn vss cap_cmim w=25.77u l=25.77u
 .options reltol=1e-4
 
 * The input nodes settle in common mode with R (Cin + Cf + Cp), some 40 ms, so the
-* record runs 400 ms and its last 50 ms must hold still to 0.1 mV.
+* record runs 600 ms and its last 50 ms must hold still to 0.1 mV.
 .control
-tran 10u 400m 0 200u
+tran 10u 600m 0 200u
 let vc = v(vcm)
 let vocm = (v(outp) + v(outn)) / 2
 let vdiff = v(outp) - v(outn)
-meas tran cm_end find vocm at=400m
-meas tran cm_before find vocm at=350m
-meas tran diff_end find vdiff at=400m
-meas tran diff_before find vdiff at=350m
+meas tran cm_end find vocm at=600m
+meas tran cm_before find vocm at=550m
+meas tran diff_end find vdiff at=600m
+meas tran diff_before find vdiff at=550m
 let drift_cm_mv = 1000 * abs(cm_end - cm_before)
 let drift_diff_mv = 1000 * abs(diff_end - diff_before)
 if drift_cm_mv > 0.1 or drift_diff_mv > 0.1
   echo "Error: outputs still drift by more than 0.1 mV over the last 50 ms"
 end
 let isupply = -i(vdd)
-meas tran idd_avg avg isupply from=350m to=400m
+meas tran idd_avg avg isupply from=550m to=600m
 if idd_avg < 2e-6
   echo "Error: supply current under 2 uA"
 end

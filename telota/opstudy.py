@@ -1,7 +1,7 @@
 """Operating point of the input nodes against a settled transient, over tolerances and op paths.
 
 The mismatch bench gives, for each case, the input-node shifts after reset is
-released and 400 ms of settling. Each case's deck is then rerun with reset held
+released and 600 ms of settling. Each case's deck is then rerun with reset held
 low, once for each tolerance, integration method and op path, in a fresh ngspice
 each time. The table goes to doc/op_study.md, which this script writes.
 """
@@ -19,7 +19,7 @@ CONFIG = "signoff/telota.toml"
 CASES = ("tt", "ff", "tt_sample_1", "tt_sample_2", "tt_sample_3")
 ABSTOLS = ("1e-12", "1e-14", "1e-15", "1e-16")
 METHODS = ("trap", "gear")
-ADOPTED = "optran 0 0 0 5u 300m 0"
+ADOPTED = "optran 0 0 0 5u 500m 0"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 PATHS = (
     ("Transient op finished", "transient op"),
@@ -33,7 +33,7 @@ def variants():
         for method in METHODS:
             yield f"abstol {abstol}, {method}", f"option reltol=1e-3 abstol={abstol} method={method} trtol=7"
     yield "400 ms transient op, 10 us step", "option reltol=1e-3 abstol=1e-12 method=trap trtol=7\noptran 0 0 0 10u 400m 0"
-    yield "300 ms transient op, 5 us step, trtol 1", f"option reltol=1e-3 abstol=1e-12 method=trap trtol=1\n{ADOPTED}"
+    yield "500 ms transient op, 5 us step, trtol 1", f"option reltol=1e-3 abstol=1e-12 method=trap trtol=1\n{ADOPTED}"
 
 
 def study_control(options):
@@ -132,7 +132,7 @@ def main(argv=None):
 
     lines = ["# Operating point of the input nodes", "",
              "Written by `make opstudy` (telota/opstudy.py). Each case is first run by "
-             f"`{' '.join(command)}`, whose 400 ms transient after reset gives the settled shifts. "
+             f"`{' '.join(command)}`, whose 600 ms transient after reset gives the settled shifts. "
              "Its deck is then rerun with reset held low, once for each row below, each time in a fresh "
              "ngspice. Each cell gives the shifts V(xp) - V(outn) / V(xn) - V(outp) in mV and the path by "
              "which ngspice reached the operating point.", "",

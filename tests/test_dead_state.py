@@ -51,12 +51,7 @@ def test_forced_outputs_fail(bench, tmp_path):
     assert any("not within 30 mV" in line for line in errors(log)), log[-2000:]
 
 
-# listed miss: the closed deck's operating point on the schematic core is not the settled
-# state of the input node, and its f_low measure finds no crossing (signoff/pending)
-CLOSED_MISS = pytest.mark.xfail(reason="closed op on the schematic core is unsettled, see signoff/pending", strict=False)
-
-
-@pytest.mark.parametrize("bench", ["supply", pytest.param("closed", marks=CLOSED_MISS)])
+@pytest.mark.parametrize("bench", ["supply", "closed"])
 def test_free_outputs_pass(bench, tmp_path):
     log = run_deck(bench, tmp_path, force=False)
     assert errors(log) == [], errors(log)

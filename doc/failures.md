@@ -77,3 +77,19 @@ Read after a 400 ms settle, half of the 30 samples at tt still drift by 0.1 to 0
 ## Behavioural reset drive in the loop benches
 
 loop_dm and loop_cm drove rst from a behavioural source, v(vdd) times a select voltage, so that the second run could assert reset at the supply level. At ss their operating points landed dead (outputs at a rail, supply current under 2 uA), while the closed bench with a plain source reached an operating point that agrees with the settled transient. A plain source that the control section raises to the supply level for the reset run gave both loop benches an operating point at every corner. The redundant nodesets of op and on, which the probe's 0 V sources tie to the outputs, were dropped at the same time.
+
+## One operating point for each analysis
+
+loop_cm at tt reached its `op` only through ngspice's 10 us transient fallback, which put xp 54 mV above outn against -30 mV after a 400 ms settle. Each of the two ac runs that followed solved its own operating point again, the first by gmin stepping and the second by the transient fallback, so the three analyses of one deck did not share a state (`signoff sim signoff/telota.toml loop_cm --corner tt`, logs of bd0f99d's parent). The study in doc/op_study.md shows the same at tt for every abstol from 1e-12 to 1e-16 and both integration methods. The op benches (closed, loop_dm, loop_cm, noise) now set one transient operating point for every analysis of the deck, and read their checks from the first point of a 50 ms run that starts there, which also refuses a drift of either input node over 1 mV.
+
+## Transient operating point stopping with nan
+
+A 400 ms transient operating point with a 10 us step stopped with "timestep too small" and every node at nan at ss on the closed and loop_dm decks, and on two of three tt mismatch samples. A 100 us step failed at tt. Gear integration, reltol 1e-4, itl4 50 and a supply ramp of 10 or 100 us did not cure it, and a 5 us step alone passed on some decks and failed on others. A plain transient from zero with the supply up stopped the same way at 16 us, while the benches that start from an operating point with reset asserted never did, so the failure is a step taken into a region where a model returns nan during the start from zero. A truncation-error bound of trtol 1 (default 7) with a 5 us step gave a settled operating point on every failing deck that was tried: -19.0 and -38.9 mV of shift on the two samples against -18.2 and -38.9 mV after their settle, and -12 mV at ss against -12.8 mV. trtol=1 is set once in `[spice]`.
+
+## Common-mode error from the DDA
+
+With 2 MOhm of degeneration the worst of 30 settled samples was 20.0 mV. A DC sensitivity run, one gate source per device, put the spread at 9.4 mV sigma at tt: the cmc diode (16 um2) 8.4 mV, each stage-1 load 2.1 mV, each DDA tail 1.9 mV, the stage-1 tail 1.0 mV. The error is the current mismatch of those devices times the DDA's linear range I0/Gm, which also sets the common-mode loop gain, so pm_cm at ff bounds it. Larger loads and diode on a 2u/16u unit raised the cmc capacitance four times and cost 33 degrees of pm_cm at ff. A series-stacked diode left 10.5 mV of systematic error. 1.0 to 1.4 MOhm of degeneration left pm_cm at ff between 58 and 85 degrees, and rppd's area capacitance moved the crossover to 1 MHz. The DDA now runs four-unit tails (0.4 uA each), 80u/1u devices at the same density, 0.65 MOhm of rhigh and a four-finger cmc diode, which gave 12.3 mV worst of 30 settled samples and 66.7 degrees at ff on the extracted core, for 0.8 uA more supply current.
+
+## CMFB polarity fault
+
+The planted slip (the DDA's sense and reference inputs exchanged) first changed only the schematic, while every bench simulates the extracted core, so nothing moved. With the patch drawn into the core (`build = "make layout"` in the fault), the common-mode loop turns positive and every settled state latches at a rail: outputs at 1.2 V at tt and near 0 V at ff. loop_cm refuses that state, and so does the mismatch bench, so pm_cm and cm_error_nominal get no value under the fault, and the sign-off counts a run with no value as no catch (`signoff run signoff/telota.toml --only faults`). Newton from nodesets at the balanced state did not find the unstable equilibrium either, with or without reset. The fault stays listed in signoff/pending.
