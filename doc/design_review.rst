@@ -101,28 +101,28 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C1
      - The DC state of xp and xn rests on a pA residual (gate current less sink) through a current-limited chain.
      - serious
-     - Partly open. The pair changed to 45u/1.5u at 1.6 uA, and the sink is now matched one to one to the replica diode. After a 400 ms settle the shift is -30 mV at tt, -13 mV at ss and -86 mV at ff (nominal), and -17 to -55 mV over 29 samples at tt. The replica is still a stack of another shape than the pair, the sinks are still thick oxide, and the chain's current capacity was not raised (signoff/pending, input_node).
-     - mismatch prints each side's shift after a 400 ms settle (shift_p_mv, shift_n_mv). closed prints the shift of its operating point.
+     - Partly open. The pair changed to 45u/1.5u at 1.6 uA, and the sink is matched one to one to the replica diode. After a 600 ms settle the shift is -30 mV at tt, -13 mV at ss and -86 mV at ff (nominal), and -24 to -51 mV over the 30 samples at tt, so one sample (15) is 0.7 mV over the 50 mV budget. The sinks are still thick oxide (C7) and the chain's current capacity was not raised (signoff/pending, input_node).
+     - mismatch prints each side's shift after a 600 ms settle (shift_p_mv, shift_n_mv). closed prints the shift of its operating point.
    * - C2
      - No operating point at ss, and default tolerances do not resolve pA.
      - serious
-     - Partly open. abstol 1e-15 alone, abstol 1e-14 with gear, reltol 1e-4, and optran with 1 ms and 10 us steps to 300 ms were tried on the closed bench. optran reached a settled operating point at tt and ff in 4.5 and 25 minutes, too long for CI, and failed at ss. With the sink matched to the replica the default tolerances give the closed bench an operating point at every corner that agrees with the settled transient at tt (-30 mV) and ss (-13 mV) but not at ff (-38 against -86 mV). loop_dm and loop_cm landed dead at ss until their reset drive became a plain source in place of a behavioural one.
-     - The operating-point checks of every deck, and pm_dm, pm_cm, band_low, band_high and noise_10k at every corner. The settled state at ff is still not the operating point (signoff/pending, input_node).
+     - Every analysis of the op benches now takes its operating point from one 500 ms transient (`optran 0 0 0 5u 500m 0`), so the op, the ac runs and the noise run share a state. trtol = 1 in `[spice]` keeps that transient out of start-up steps where the models return nan, which stopped it at ss and in two of three tt samples at the default (doc/failures.md). Each deck reads its checks on the first point of a 50 ms run from that state and refuses a drift of either input node over 2 mV. The study in doc/op_study.md compares every abstol from 1e-12 to 1e-16, both integration methods and the transient paths with the settled state: Newton reaches the settled state where it converges directly, tighter abstol makes it fall back more often, and the short fallback lands up to 80 mV off. The closed bench's operating point is -30.9 mV at tt, -12.1 mV at ss and -86.4 mV at ff against -30.1, -12.8 and -86.4 mV after the settle.
+     - The operating-point and drift checks of closed, loop_dm, loop_cm and noise at every corner, and doc/op_study.md (`make opstudy`).
    * - C3
      - The mismatch bench read samples from the transient fallback.
      - serious
-     - The mismatch bench now releases reset at 50 us, settles for 400 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose input-node shift exceeds 150 mV.
-     - mismatch.cm_err_mv over 30 samples: 29 settle, one stops with a time-step error, and the worst reads 20.0 mV (signoff/pending).
+     - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose input-node shift exceeds 150 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially.
+     - mismatch.cm_err_mv over 30 samples, every one settled: worst 12.3 mV (sample 3).
    * - C4
      - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
      - serious
      - The reference drains go to vss, and a small tail bypass on vcm breaks the outputs-at-vdd state instead. The pair runs at 1.6 uA as 45u/1.5u, which has less gate current per um2 than 45u/2.2u.
-     - noise.vn_10k_nv: 78.3 at tt, 70.6 at ss and 102.3 at ff, with each group's share (doc/attempts/noise_10k.md).
+     - noise.vn_10k_nv: 78.3 at tt, 70.6 at ss and 96.7 at ff from the settled operating point, with each group's share (doc/attempts/noise_10k.md).
    * - C5
      - The common-mode loop crossed over on a shelf at ff (55.9 deg).
      - serious
-     - 2 MOhm of degeneration in each DDA pair.
-     - loop_cm.pm_deg: 114 deg at tt, 111 at ss and 106 at ff. Its cost in cm_error is open: 1 MOhm gave 17.3 mV worst on the schematic against 20.0 mV, and 59 deg of pm_cm at ff.
+     - The DDA's degeneration, tails and cmc diode were chosen for pm_cm and cm_error together: four-unit tails of 0.4 uA, 80u/1u devices, 0.65 MOhm of rhigh and a four-finger cmc diode (doc/failures.md, common-mode error from the DDA).
+     - loop_cm.pm_deg at every corner (66.7 deg at ff in the DDA's own run) and mismatch.cm_err_mv over 30 samples.
    * - C6
      - Reset-mode margin of 34.7 deg at ff.
      - serious
@@ -131,13 +131,13 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C7
      - sg13_hv_nmos in the bias and the pseudo-resistor.
      - serious
-     - Open, listed in signoff/pending (input_node). lv sinks at negative Vgs on a lifted rail were tried and not finished.
+     - Open, listed in signoff/pending (input_node). Three sg13_lv arrangements were tried (doc/attempts/lv_sinks.md). A replica loop on a lifted rail cut the shift to -24 mV at tt and +8 mV at ff but lost its operating point at ss, where the element gates collapse while the source line powers up, and lv element sinks leak more at Vgs = 0 at ff than the 0.21 nA they carry.
      - The device list of cir/.
    * - C8
      - DDA tail in triode at the ss swing peaks.
      - minor
-     - DDA devices 40u/1u in four fingers (IC 0.08).
-     - thd.cm_ripple_mv: 2.9 mV at ss against 7.6 mV before.
+     - DDA devices 80u/1u in eight fingers (IC 0.08) at the same density as before.
+     - thd.cm_ripple_mv at ss.
    * - C9
      - Unequal fingers against the matching rule.
      - minor

@@ -15,12 +15,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from telota import crossings
+
 CONFIG = "signoff/telota.toml"
 CASES = ("tt", "ff", "tt_sample_1", "tt_sample_2", "tt_sample_3")
 ABSTOLS = ("1e-12", "1e-14", "1e-15", "1e-16")
 METHODS = ("trap", "gear")
 ADOPTED = "optran 0 0 0 5u 500m 0"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 PATHS = (
     ("Transient op finished", "transient op"),
     ("Source stepping completed", "source stepping"),
@@ -58,15 +59,7 @@ def study_deck(deck, options):
 
 
 def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return found
+    return crossings.figures(text)[0]
 
 
 def parse_op(text):

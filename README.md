@@ -1,6 +1,6 @@
 # telota
 
-telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor chip on IHP SG13G2. It gives a gain of 10 from 100 Hz to 20 kHz and draws about 5 uA from 1.2 V. The input capacitors (2 pF) couple the sensor into the virtual-ground nodes of a two-stage Miller OTA, and the feedback capacitors (200 fF) set the gain. A series MOS pseudo-resistor across each feedback capacitor holds the DC level of the input nodes, and a reset switch shorts it at start-up.
+telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor chip on IHP SG13G2. It gives a gain of 10 from 100 Hz to 20 kHz and draws about 7 uA from 1.2 V. The input capacitors (2 pF) couple the sensor into the virtual-ground nodes of a two-stage Miller OTA, and the feedback capacitors (200 fF) set the gain. A series MOS pseudo-resistor across each feedback capacitor holds the DC level of the input nodes, and a reset switch shorts it at start-up.
 
 Microwatt fully differential OTAs usually sense their output common mode with resistors, which either load the output stage or need megaohm parts. telota senses the common mode at transistor gates with a differential-difference amplifier (DDA), so nothing resistive hangs on the outputs. Every device is sized from its inversion coefficient IC = ID/Ispec with the ACM relation gm/ID = 2/(n Ut (sqrt(1+IC)+1)), in which Ispec is a quarter of the drain current where the weak-inversion plateau and the strong-inversion asymptote of a 10 um x 10 um device cross.
 
@@ -64,7 +64,7 @@ The input node is the open part of the design. Its DC level rests on the balance
 | Input and output common mode | 0.45 V (vcm) |
 | Load | 1 pF per output |
 | Bias reference | 100 nA into iref |
-| Devices | sg13_lv MOS in the OTA, cap_cmim, rhigh in the DDA, sg13_hv_nmos for the pA sinks of the pseudo-resistor (listed in signoff/pending) |
+| Devices | sg13_lv MOS in the OTA, cap_cmim, rhigh in the DDA, sg13_hv_nmos for the pA sinks of the pseudo-resistor (listed in signoff/pending, attempts on sg13_lv in doc/attempts/lv_sinks.md) |
 
 ## Signal interface
 
@@ -85,7 +85,7 @@ The input node is the open part of the design. Its DC level rests on the balance
 | cir/telota_core.spice | stage 1, stage 2 and the DDA wired together |
 | cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.6 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
 | cir/telota_stage2.spice | NMOS common source at 0.8 uA, PMOS loads, 3 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
-| cir/telota_cmfb.spice | two PMOS pairs on split tails with 2 MOhm rhigh degeneration, sense drains into the cmc diode, reference drains to vss |
+| cir/telota_cmfb.spice | two PMOS pairs on split tails of 0.4 uA with 0.65 MOhm rhigh degeneration, sense drains into a four-finger cmc diode, reference drains to vss |
 | cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, pseudo-resistor bias and the gate-current replica |
 | cir/telota_pr.spice | eight back-to-back pseudo-resistor elements with level-shifted gates, the gate-current sink and the reset switch |
 
@@ -110,7 +110,7 @@ Every drain and gate is brought up to Metal2 and goes on a vertical stub to its 
 
 | Figure (signoff/telota_core.toml) | Value |
 |---|---|
-| Area (telota_core.area_um2) | printed by the run, 22,362 um2 at this commit |
+| Area (telota_core.area_um2) | printed by the run, 27,189 um2 at this commit |
 | DRC, kit's deck | no errors |
 | LVS | match |
 | Planted fault pair_dummy_on_signal | caught by LVS |
@@ -126,6 +126,8 @@ The project needs `signoff`, the machine's sign-off command, with ngspice and th
 and the whole check (pytest, then `signoff run` on each configuration in signoff/) with the command that CI runs,
 
     make test
+
+The input nodes carry pA of gate current through gigaohm pseudo-resistors, which Newton and gmin stepping do not resolve. The benches that need an operating point (closed, loop_dm, loop_cm, noise) therefore take it from a 500 ms transient (`optran`), with the truncation-error bound trtol = 1 set once in the `[spice]` table of signoff/telota.toml. Each of them reads its checks (outputs within 30 mV of vcm, input-node shift within 150 mV, supply current above 2 uA) on the first point of a 50 ms run from that state and refuses a drift of either input node over 2 mV. doc/op_study.md, written by `make opstudy`, compares the operating points of each path with the state after a 600 ms settle.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
