@@ -66,6 +66,19 @@ def read_rows(config):
     return rows
 
 
+def extracted_cells(config):
+    """Cells that a configuration simulates from their extracted layout."""
+    data = tomllib.loads(Path(config).read_text())
+    return sorted(cell["name"] for cell in data.get("cell", []) if "layout" in cell and "parasitics" in cell)
+
+
+def netlist_label(netlist, extracted):
+    """The sign-off calls a netlist with extracted cells among schematic ones schematic."""
+    if netlist == "schematic" and extracted:
+        return f"{', '.join(extracted)} extracted, rest schematic"
+    return netlist
+
+
 def read_values(path):
     """Values of each row at each corner, with the netlist they came from."""
     path = Path(path)
@@ -106,7 +119,7 @@ def read_status(path):
     return status
 
 
-def table(rows, values, status):
+def table(rows, values, status, extracted=()):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
@@ -118,7 +131,7 @@ def table(rows, values, status):
                 cells.append("")
                 continue
             worst = row.worst([value for value, _ in entries])
-            netlists.update(netlist for _, netlist in entries)
+            netlists.update(netlist_label(netlist, extracted) for _, netlist in entries)
             note = f" ({len(entries)} samples)" if row.samples and len(entries) > 1 else ""
             cells.append(f"{worst:.4g} {row.unit}{note}")
         lines.append(f"| {row.about} | {row.limit()} {row.unit} | " + " | ".join(cells)
@@ -152,7 +165,7 @@ def main(argv=None):
         for config, values_path in arguments.run:
             parts.append(f"From `signoff run {config}` at commit {commit()} ({values_path}).\n\n"
                          + table(read_rows(config), read_values(values_path),
-                                 read_status(Path(values_path).with_name("table.md"))))
+                                 read_status(Path(values_path).with_name("table.md")), extracted_cells(config)))
         text = "\n\n".join(parts)
         if arguments.readme:
             write_between_markers(arguments.readme, text)

@@ -91,3 +91,14 @@ def test_readme_needs_its_markers(tmp_path):
     readme.write_text(f"intro\n{results.START}\nold\n{results.END}\ntail\n")
     results.write_between_markers(readme, "new")
     assert readme.read_text() == f"intro\n{results.START}\nnew\n{results.END}\ntail\n"
+
+
+def test_extracted_cells_name_the_mixed_netlist(tmp_path):
+    config, values = write_run(tmp_path, "gain,tt,70,dB,schematic\n")
+    config.write_text(config.read_text() + '\n[[cell]]\nname = "core"\nlayout = "core.gds"\nparasitics = "c"\n'
+                      '\n[[cell]]\nname = "bias"\n')
+    assert results.extracted_cells(config) == ["core"]
+    text = results.table(results.read_rows(config), results.read_values(values), {}, results.extracted_cells(config))
+    assert "| core extracted, rest schematic |" in text
+    assert results.netlist_label("layout", ["core"]) == "layout"
+    assert results.netlist_label("schematic", []) == "schematic"
