@@ -2,7 +2,9 @@
 
 The loop gain T follows Middlebrook's and Tian's sign: for a negative-feedback
 loop it is large, positive and real at low frequency, and the closed loop is
-singular where 1 + T = 0.
+singular where 1 + T = 0. A loop that is negative and real at low frequency
+feeds back positively. Its phase is counted from -180 deg, so its margin is
+minus the lag at the crossing, and its gain margin at DC is -20 log |T(0)|.
 
 Tian's probe is a zero-volt source in series with the loop and a zero-amp
 source into the node at its positive terminal:
@@ -85,13 +87,17 @@ def margins(frequency, loop_gain):
         raise ValueError("frequency must be positive and rise strictly")
     if np.any(loop_gain == 0):
         raise ValueError("loop gain is zero at some frequency")
-    if not loop_gain[0].real > 0:
-        raise ValueError(f"loop gain at {frequency[0]:g} Hz is {loop_gain[0]:.4g}, not positive real: "
-                         "positive feedback, or a probe of the wrong sign")
+    first = loop_gain[0]
+    if first.real == 0:
+        raise ValueError(f"loop gain at {frequency[0]:g} Hz is {first:.4g}, with no sign to judge the feedback by")
+    positive_feedback = first.real < 0
 
     log_f = np.log(frequency)
     log_magnitude = np.log(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    # a loop that is positive at DC starts at -180 deg, so its margin is minus the lag at the crossing
+    if positive_feedback and phase[0] > 0:
+        phase -= 360.0
 
     crossings = []
     for i, fraction in _zero_crossings(log_magnitude):
@@ -106,6 +112,8 @@ def margins(frequency, loop_gain):
         f = math.exp(log_f[i] + fraction * (log_f[i + 1] - log_f[i]))
         magnitude = log_magnitude[i] + fraction * (log_magnitude[i + 1] - log_magnitude[i])
         phase_crossings.append((f, -20.0 * magnitude / math.log(10.0)))
+    if positive_feedback:
+        phase_crossings.insert(0, (frequency[0], -20.0 * log_magnitude[0] / math.log(10.0)))
     gm = min((crossing[1] for crossing in phase_crossings), default=math.inf)
 
     return Margins(pm, fc, gm, crossings, phase_crossings)

@@ -31,10 +31,27 @@ def test_two_pole_margin():
     assert len(result.crossings) == 1
 
 
-def test_negated_loop_is_refused():
+def test_negated_loop_has_negative_margin():
+    # positive feedback: the phase starts at -180 deg, so PM = 72.436 - 180 and GM = -60 dB at DC
     frequency = np.logspace(0, 8, 401)
-    with pytest.raises(ValueError, match="positive"):
-        pm.margins(frequency, -two_pole(frequency))
+    result = pm.margins(frequency, -two_pole(frequency))
+    assert result.pm_deg == pytest.approx(TWO_POLE_PM - 180.0, abs=0.5)
+    assert result.fc_hz == pytest.approx(TWO_POLE_FC, rel=0.01)
+    assert result.gm_db == pytest.approx(-60.0, abs=0.01)
+
+
+def test_negated_loop_below_unity_raises():
+    frequency = np.logspace(0, 8, 401)
+    with pytest.raises(ValueError, match="never crosses"):
+        pm.margins(frequency, -two_pole(frequency, a0=0.5))
+
+
+def test_loop_without_sign_raises():
+    frequency = np.logspace(0, 8, 401)
+    loop = two_pole(frequency)
+    loop[0] = 1j * abs(loop[0])
+    with pytest.raises(ValueError, match="no sign"):
+        pm.margins(frequency, loop)
 
 
 def test_three_pole_gain_margin():

@@ -1,0 +1,207 @@
+* written by python3 -m telota.seeds from cir/; do not edit
+.param seed_xdut_xp = {vcm}
+.nodeset v(xdut.xp) = {seed_xdut_xp}
+.param seed_xdut_xn = {vcm}
+.nodeset v(xdut.xn) = {seed_xdut_xn}
+.param seed_xdut_vpr = {vcm}
+.nodeset v(xdut.vpr) = {seed_xdut_vpr}
+.param seed_xdut_vlk = {vcm}
+.nodeset v(xdut.vlk) = {seed_xdut_vlk}
+.param seed_xdut_xprp_n1 = {vcm}
+.nodeset v(xdut.xprp.n1) = {seed_xdut_xprp_n1}
+.param seed_xdut_xprp_vsource = {vcm}
+.nodeset v(xdut.xprp.vsource) = {seed_xdut_xprp_vsource}
+.param seed_xdut_xprp_x1_g = {vcm}
+.nodeset v(xdut.xprp.x1.g) = {seed_xdut_xprp_x1_g}
+.param seed_xdut_xprp_x1_m = {vcm}
+.nodeset v(xdut.xprp.x1.m) = {seed_xdut_xprp_x1_m}
+.param seed_xdut_xprp_x1_y = {vcm}
+.nodeset v(xdut.xprp.x1.y) = {seed_xdut_xprp_x1_y}
+.param seed_xdut_xprp_x1_z = {vcm}
+.nodeset v(xdut.xprp.x1.z) = {seed_xdut_xprp_x1_z}
+.param seed_xdut_xprp_n2 = {vcm}
+.nodeset v(xdut.xprp.n2) = {seed_xdut_xprp_n2}
+.param seed_xdut_xprp_x2_g = {vcm}
+.nodeset v(xdut.xprp.x2.g) = {seed_xdut_xprp_x2_g}
+.param seed_xdut_xprp_x2_m = {vcm}
+.nodeset v(xdut.xprp.x2.m) = {seed_xdut_xprp_x2_m}
+.param seed_xdut_xprp_x2_y = {vcm}
+.nodeset v(xdut.xprp.x2.y) = {seed_xdut_xprp_x2_y}
+.param seed_xdut_xprp_x2_z = {vcm}
+.nodeset v(xdut.xprp.x2.z) = {seed_xdut_xprp_x2_z}
+.param seed_xdut_xprp_n3 = {vcm}
+.nodeset v(xdut.xprp.n3) = {seed_xdut_xprp_n3}
+.param seed_xdut_xprp_x3_g = {vcm}
+.nodeset v(xdut.xprp.x3.g) = {seed_xdut_xprp_x3_g}
+.param seed_xdut_xprp_x3_m = {vcm}
+.nodeset v(xdut.xprp.x3.m) = {seed_xdut_xprp_x3_m}
+.param seed_xdut_xprp_x3_y = {vcm}
+.nodeset v(xdut.xprp.x3.y) = {seed_xdut_xprp_x3_y}
+.param seed_xdut_xprp_x3_z = {vcm}
+.nodeset v(xdut.xprp.x3.z) = {seed_xdut_xprp_x3_z}
+.param seed_xdut_xprp_n4 = {vcm}
+.nodeset v(xdut.xprp.n4) = {seed_xdut_xprp_n4}
+.param seed_xdut_xprp_x4_g = {vcm}
+.nodeset v(xdut.xprp.x4.g) = {seed_xdut_xprp_x4_g}
+.param seed_xdut_xprp_x4_m = {vcm}
+.nodeset v(xdut.xprp.x4.m) = {seed_xdut_xprp_x4_m}
+.param seed_xdut_xprp_x4_y = {vcm}
+.nodeset v(xdut.xprp.x4.y) = {seed_xdut_xprp_x4_y}
+.param seed_xdut_xprp_x4_z = {vcm}
+.nodeset v(xdut.xprp.x4.z) = {seed_xdut_xprp_x4_z}
+.param seed_xdut_xprp_n5 = {vcm}
+.nodeset v(xdut.xprp.n5) = {seed_xdut_xprp_n5}
+.param seed_xdut_xprp_x5_g = {vcm}
+.nodeset v(xdut.xprp.x5.g) = {seed_xdut_xprp_x5_g}
+.param seed_xdut_xprp_x5_m = {vcm}
+.nodeset v(xdut.xprp.x5.m) = {seed_xdut_xprp_x5_m}
+.param seed_xdut_xprp_x5_y = {vcm}
+.nodeset v(xdut.xprp.x5.y) = {seed_xdut_xprp_x5_y}
+.param seed_xdut_xprp_x5_z = {vcm}
+.nodeset v(xdut.xprp.x5.z) = {seed_xdut_xprp_x5_z}
+.param seed_xdut_xprp_n6 = {vcm}
+.nodeset v(xdut.xprp.n6) = {seed_xdut_xprp_n6}
+.param seed_xdut_xprp_x6_g = {vcm}
+.nodeset v(xdut.xprp.x6.g) = {seed_xdut_xprp_x6_g}
+.param seed_xdut_xprp_x6_m = {vcm}
+.nodeset v(xdut.xprp.x6.m) = {seed_xdut_xprp_x6_m}
+.param seed_xdut_xprp_x6_y = {vcm}
+.nodeset v(xdut.xprp.x6.y) = {seed_xdut_xprp_x6_y}
+.param seed_xdut_xprp_x6_z = {vcm}
+.nodeset v(xdut.xprp.x6.z) = {seed_xdut_xprp_x6_z}
+.param seed_xdut_xprp_n7 = {vcm}
+.nodeset v(xdut.xprp.n7) = {seed_xdut_xprp_n7}
+.param seed_xdut_xprp_x7_g = {vcm}
+.nodeset v(xdut.xprp.x7.g) = {seed_xdut_xprp_x7_g}
+.param seed_xdut_xprp_x7_m = {vcm}
+.nodeset v(xdut.xprp.x7.m) = {seed_xdut_xprp_x7_m}
+.param seed_xdut_xprp_x7_y = {vcm}
+.nodeset v(xdut.xprp.x7.y) = {seed_xdut_xprp_x7_y}
+.param seed_xdut_xprp_x7_z = {vcm}
+.nodeset v(xdut.xprp.x7.z) = {seed_xdut_xprp_x7_z}
+.param seed_xdut_xprp_x8_g = {vcm}
+.nodeset v(xdut.xprp.x8.g) = {seed_xdut_xprp_x8_g}
+.param seed_xdut_xprp_x8_m = {vcm}
+.nodeset v(xdut.xprp.x8.m) = {seed_xdut_xprp_x8_m}
+.param seed_xdut_xprp_x8_y = {vcm}
+.nodeset v(xdut.xprp.x8.y) = {seed_xdut_xprp_x8_y}
+.param seed_xdut_xprp_x8_z = {vcm}
+.nodeset v(xdut.xprp.x8.z) = {seed_xdut_xprp_x8_z}
+.param seed_xdut_xprp_reset = {vcm}
+.nodeset v(xdut.xprp.reset) = {seed_xdut_xprp_reset}
+.param seed_xdut_xprn_n1 = {vcm}
+.nodeset v(xdut.xprn.n1) = {seed_xdut_xprn_n1}
+.param seed_xdut_xprn_vsource = {vcm}
+.nodeset v(xdut.xprn.vsource) = {seed_xdut_xprn_vsource}
+.param seed_xdut_xprn_x1_g = {vcm}
+.nodeset v(xdut.xprn.x1.g) = {seed_xdut_xprn_x1_g}
+.param seed_xdut_xprn_x1_m = {vcm}
+.nodeset v(xdut.xprn.x1.m) = {seed_xdut_xprn_x1_m}
+.param seed_xdut_xprn_x1_y = {vcm}
+.nodeset v(xdut.xprn.x1.y) = {seed_xdut_xprn_x1_y}
+.param seed_xdut_xprn_x1_z = {vcm}
+.nodeset v(xdut.xprn.x1.z) = {seed_xdut_xprn_x1_z}
+.param seed_xdut_xprn_n2 = {vcm}
+.nodeset v(xdut.xprn.n2) = {seed_xdut_xprn_n2}
+.param seed_xdut_xprn_x2_g = {vcm}
+.nodeset v(xdut.xprn.x2.g) = {seed_xdut_xprn_x2_g}
+.param seed_xdut_xprn_x2_m = {vcm}
+.nodeset v(xdut.xprn.x2.m) = {seed_xdut_xprn_x2_m}
+.param seed_xdut_xprn_x2_y = {vcm}
+.nodeset v(xdut.xprn.x2.y) = {seed_xdut_xprn_x2_y}
+.param seed_xdut_xprn_x2_z = {vcm}
+.nodeset v(xdut.xprn.x2.z) = {seed_xdut_xprn_x2_z}
+.param seed_xdut_xprn_n3 = {vcm}
+.nodeset v(xdut.xprn.n3) = {seed_xdut_xprn_n3}
+.param seed_xdut_xprn_x3_g = {vcm}
+.nodeset v(xdut.xprn.x3.g) = {seed_xdut_xprn_x3_g}
+.param seed_xdut_xprn_x3_m = {vcm}
+.nodeset v(xdut.xprn.x3.m) = {seed_xdut_xprn_x3_m}
+.param seed_xdut_xprn_x3_y = {vcm}
+.nodeset v(xdut.xprn.x3.y) = {seed_xdut_xprn_x3_y}
+.param seed_xdut_xprn_x3_z = {vcm}
+.nodeset v(xdut.xprn.x3.z) = {seed_xdut_xprn_x3_z}
+.param seed_xdut_xprn_n4 = {vcm}
+.nodeset v(xdut.xprn.n4) = {seed_xdut_xprn_n4}
+.param seed_xdut_xprn_x4_g = {vcm}
+.nodeset v(xdut.xprn.x4.g) = {seed_xdut_xprn_x4_g}
+.param seed_xdut_xprn_x4_m = {vcm}
+.nodeset v(xdut.xprn.x4.m) = {seed_xdut_xprn_x4_m}
+.param seed_xdut_xprn_x4_y = {vcm}
+.nodeset v(xdut.xprn.x4.y) = {seed_xdut_xprn_x4_y}
+.param seed_xdut_xprn_x4_z = {vcm}
+.nodeset v(xdut.xprn.x4.z) = {seed_xdut_xprn_x4_z}
+.param seed_xdut_xprn_n5 = {vcm}
+.nodeset v(xdut.xprn.n5) = {seed_xdut_xprn_n5}
+.param seed_xdut_xprn_x5_g = {vcm}
+.nodeset v(xdut.xprn.x5.g) = {seed_xdut_xprn_x5_g}
+.param seed_xdut_xprn_x5_m = {vcm}
+.nodeset v(xdut.xprn.x5.m) = {seed_xdut_xprn_x5_m}
+.param seed_xdut_xprn_x5_y = {vcm}
+.nodeset v(xdut.xprn.x5.y) = {seed_xdut_xprn_x5_y}
+.param seed_xdut_xprn_x5_z = {vcm}
+.nodeset v(xdut.xprn.x5.z) = {seed_xdut_xprn_x5_z}
+.param seed_xdut_xprn_n6 = {vcm}
+.nodeset v(xdut.xprn.n6) = {seed_xdut_xprn_n6}
+.param seed_xdut_xprn_x6_g = {vcm}
+.nodeset v(xdut.xprn.x6.g) = {seed_xdut_xprn_x6_g}
+.param seed_xdut_xprn_x6_m = {vcm}
+.nodeset v(xdut.xprn.x6.m) = {seed_xdut_xprn_x6_m}
+.param seed_xdut_xprn_x6_y = {vcm}
+.nodeset v(xdut.xprn.x6.y) = {seed_xdut_xprn_x6_y}
+.param seed_xdut_xprn_x6_z = {vcm}
+.nodeset v(xdut.xprn.x6.z) = {seed_xdut_xprn_x6_z}
+.param seed_xdut_xprn_n7 = {vcm}
+.nodeset v(xdut.xprn.n7) = {seed_xdut_xprn_n7}
+.param seed_xdut_xprn_x7_g = {vcm}
+.nodeset v(xdut.xprn.x7.g) = {seed_xdut_xprn_x7_g}
+.param seed_xdut_xprn_x7_m = {vcm}
+.nodeset v(xdut.xprn.x7.m) = {seed_xdut_xprn_x7_m}
+.param seed_xdut_xprn_x7_y = {vcm}
+.nodeset v(xdut.xprn.x7.y) = {seed_xdut_xprn_x7_y}
+.param seed_xdut_xprn_x7_z = {vcm}
+.nodeset v(xdut.xprn.x7.z) = {seed_xdut_xprn_x7_z}
+.param seed_xdut_xprn_x8_g = {vcm}
+.nodeset v(xdut.xprn.x8.g) = {seed_xdut_xprn_x8_g}
+.param seed_xdut_xprn_x8_m = {vcm}
+.nodeset v(xdut.xprn.x8.m) = {seed_xdut_xprn_x8_m}
+.param seed_xdut_xprn_x8_y = {vcm}
+.nodeset v(xdut.xprn.x8.y) = {seed_xdut_xprn_x8_y}
+.param seed_xdut_xprn_x8_z = {vcm}
+.nodeset v(xdut.xprn.x8.z) = {seed_xdut_xprn_x8_z}
+.param seed_xdut_xprn_reset = {vcm}
+.nodeset v(xdut.xprn.reset) = {seed_xdut_xprn_reset}
+.param seed_xdut_xbias_refbottom = {vcm}
+.nodeset v(xdut.xbias.refbottom) = {seed_xdut_xbias_refbottom}
+.param seed_xdut_xbias_mirrorbottom = {vcm}
+.nodeset v(xdut.xbias.mirrorbottom) = {seed_xdut_xbias_mirrorbottom}
+.param seed_xdut_xbias_zbottom = {vcm}
+.nodeset v(xdut.xbias.zbottom) = {seed_xdut_xbias_zbottom}
+.param seed_xdut_xbias_pr1 = {vcm}
+.nodeset v(xdut.xbias.pr1) = {seed_xdut_xbias_pr1}
+.param seed_xdut_xbias_pr2 = {vcm}
+.nodeset v(xdut.xbias.pr2) = {seed_xdut_xbias_pr2}
+.param seed_xdut_xbias_pr3 = {vcm}
+.nodeset v(xdut.xbias.pr3) = {seed_xdut_xbias_pr3}
+.param seed_xdut_xbias_pr4 = {vcm}
+.nodeset v(xdut.xbias.pr4) = {seed_xdut_xbias_pr4}
+.param seed_xdut_xbias_lk4 = {vcm}
+.nodeset v(xdut.xbias.lk4) = {seed_xdut_xbias_lk4}
+.param seed_xdut_xbias_lk5 = {vcm}
+.nodeset v(xdut.xbias.lk5) = {seed_xdut_xbias_lk5}
+.param seed_xdut_xbias_lk6 = {vcm}
+.nodeset v(xdut.xbias.lk6) = {seed_xdut_xbias_lk6}
+.param seed_xdut_xbias_lk7 = {vcm}
+.nodeset v(xdut.xbias.lk7) = {seed_xdut_xbias_lk7}
+.param seed_xdut_xbias_lksource = {vcm}
+.nodeset v(xdut.xbias.lksource) = {seed_xdut_xbias_lksource}
+.param seed_xdut_xbias_lk1 = {vcm}
+.nodeset v(xdut.xbias.lk1) = {seed_xdut_xbias_lk1}
+.param seed_xdut_xbias_lk2 = {vcm}
+.nodeset v(xdut.xbias.lk2) = {seed_xdut_xbias_lk2}
+.param seed_xdut_xbias_lk3 = {vcm}
+.nodeset v(xdut.xbias.lk3) = {seed_xdut_xbias_lk3}
+.param seed_outp = {vcm}
+.nodeset v(outp) = {seed_outp}
+.param seed_outn = {vcm}
+.nodeset v(outn) = {seed_outn}
