@@ -65,6 +65,9 @@ meas ac gain_1k_db find gdb at=1k
 let lim = gain_1k_db - 3
 meas ac f_low_hz when gdb=lim rise=1
 meas ac f_high_hz when gdb=lim fall=last
+
+* gain curve for the datasheet
+wrdata closed_gain.dat gdb
 .endc
 
 .end

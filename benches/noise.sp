@@ -62,6 +62,11 @@ print vn_10k_nv
 setplot noise2
 set filetype = ascii
 write noise_devices.raw
+
+* density from 1 Hz to 1 MHz for the datasheet, from a second operating point
+noise v(outp, outn) Vs dec 10 1 1meg
+setplot noise3
+wrdata noise_density.dat inoise_spectrum onoise_spectrum
 .endc
 
 .end

@@ -47,6 +47,11 @@ while runs < 2
   meas tran t_last when e=0.015 cross=last
   let t_settle_us = t_last * 1e6
   print t_settle_us
+  if runs = 0
+    wrdata startup_ramp.dat v(outp) v(outn) v(vdd)
+  else
+    wrdata startup_held.dat v(outp) v(outn) v(vdd)
+  end
 
   alterparam tramp=1n
   alterparam hold=1
