@@ -3,12 +3,14 @@ TEMP ?=
 VDD ?=
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+SOURCE ?= .
+RUNS ?= build/signoff/telota
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ispec size sim crossings opstudy pr test signoff layout layout-png lvs model datasheet
+.PHONY: ispec size sim crossings opstudy pr test signoff layout layout-png lvs model datasheet plots
 
 ispec:
 	$(PYTHON) -m telota.ispec --corner $(CORNER)
@@ -59,5 +61,13 @@ layout-png:
 lvs: layout
 	signoff run signoff/telota_core.toml --only lvs
 
-model datasheet:
+# the datasheet and the README's result table from the last signoff run under $(SOURCE)
+datasheet:
+	$(PYTHON) -m telota.datasheet --source $(SOURCE) $(DATASHEET_FLAGS)
+
+# outside CI, with matplotlib; every run folder in $(RUNS) is searched in order for each bench's data
+plots:
+	$(PYTHON) -m telota.plots $(foreach run,$(RUNS),--run $(run))
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

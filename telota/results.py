@@ -1,9 +1,10 @@
-"""The results table of the README, written from the sign-off run's spec/values.csv.
+"""Rows, values and worst cases of a sign-off run, and a quick results table from them.
 
 Every row of the configurations' [[spec]] tables is listed with its limit, its worst
 value at each corner and the netlist it was judged on. The status is the sign-off's
 own, read from the run's spec/table.md beside the values. A row that the run does
-not list stands as not run, never left out.
+not list stands as not run, never left out. The README's table and the datasheet
+are written by telota.datasheet, which reads the run through these functions.
 """
 
 import argparse
@@ -158,7 +159,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", nargs=2, action="append", metavar=("CONFIG", "VALUES"), required=True,
                         help="a configuration and the spec/values.csv of its sign-off run")
-    parser.add_argument("--readme", help="write the table between the result markers of this file")
     arguments = parser.parse_args(argv)
     try:
         parts = []
@@ -166,11 +166,7 @@ def main(argv=None):
             parts.append(f"From `signoff run {config}` at commit {commit()} ({values_path}).\n\n"
                          + table(read_rows(config), read_values(values_path),
                                  read_status(Path(values_path).with_name("table.md")), extracted_cells(config)))
-        text = "\n\n".join(parts)
-        if arguments.readme:
-            write_between_markers(arguments.readme, text)
-        else:
-            print(text)
+        print("\n\n".join(parts))
     except (KeyError, ValueError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
