@@ -1,5 +1,4 @@
 import json
-import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -154,7 +153,12 @@ def test_known_currents_by_block():
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         currents.simulate(tmp_path, tmp_path / "work")
-    shutil.copytree(CASES, tmp_path / "copy")
     assert datasheet.main(["--source", str(tmp_path), "--out", str(tmp_path / "datasheet.md"),
                            "--readme", str(tmp_path / "README.md")]) == 1
     assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_missing_plot_fails(tmp_path):
+    run = fixture_run()
+    with pytest.raises(ValueError, match="make plots"):
+        datasheet.document(run, run, ({}, {}, 0.0), None, tmp_path)
