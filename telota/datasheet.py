@@ -248,8 +248,10 @@ def first_value(run, name, corner="tt"):
     entries = run.values.get(name, {}).get(corner)
     if not entries:
         raise ValueError(f"row {name} has no value at {corner}")
-    row = next(row for row in run.rows if row.name == name)
-    return row.worst([value for value, _ in entries])
+    rows = [row for row in run.rows if row.name == name]
+    if not rows:
+        raise ValueError(f"{run.config} has no row {name}")
+    return rows[0].worst([value for value, _ in entries])
 
 
 def key_parameters(amplifier, core):
