@@ -106,8 +106,8 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C2
      - No operating point at ss, and default tolerances do not resolve pA.
      - serious
-     - Every analysis of the op benches now takes its operating point from one 500 ms transient (`optran 0 0 0 5u 500m 0`), so the op, the ac runs and the noise run share a state. trtol = 1 in `[spice]` keeps that transient out of start-up steps where the models return nan, which stopped it at ss and in two of three tt samples at the default (doc/failures.md). Each deck reads its checks on the first point of a 50 ms run from that state and refuses a drift of either input node over 2 mV. The study in doc/op_study.md compares every abstol from 1e-12 to 1e-16, both integration methods and the transient paths with the settled state: Newton reaches the settled state where it converges directly, tighter abstol makes it fall back more often, and the short fallback lands up to 80 mV off. The closed bench's operating point is -30.9 mV at tt, -12.1 mV at ss and -86.4 mV at ff against -30.1, -12.8 and -86.4 mV after the settle.
-     - The operating-point and drift checks of closed, loop_dm, loop_cm and noise at every corner, and doc/op_study.md (`make opstudy`).
+     - The closed bench takes every analysis's operating point from one 500 ms transient (`optran 0 0 0 5u 500m 0`). loop_dm, loop_cm and noise run that transient with both outputs held at vcm, then start Newton from every pA node of the held state with the outputs released, so that a loop of the wrong sign is still measured at its balanced point. They refuse a Newton state more than 10 mV of input-node shift off the held one (0.7 mV at tt and 2.4 mV at ff on the nominal core). trtol = 1 in `[spice]` keeps that transient out of start-up steps where the models return nan, which stopped it at ss and in two of three tt samples at the default (doc/failures.md). Each deck reads its checks on the first point of a 50 ms run from that state and refuses a drift of either input node over 2 mV. The study in doc/op_study.md compares every abstol from 1e-12 to 1e-16, both integration methods and the transient paths with the settled state: Newton reaches the settled state where it converges directly, tighter abstol makes it fall back more often, and the short fallback lands up to 80 mV off. The closed bench's operating point is -30.9 mV at tt, -12.1 mV at ss and -86.4 mV at ff against -30.1, -12.8 and -86.4 mV after the settle.
+     - The operating-point and drift checks of closed, loop_dm, loop_cm and noise at every corner, tests/test_seeds.py, and doc/op_study.md (`make opstudy`).
    * - C3
      - The mismatch bench read samples from the transient fallback.
      - serious
@@ -151,8 +151,8 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C11
      - Result tables typed by hand.
      - minor
-     - telota/results.py writes the README's table from spec/values.csv and the sign-off's own status.
-     - tests/test_results.py.
+     - telota/datasheet.py writes doc/datasheet.md and the README's table from spec/values.csv and report.json of the last sign-off run of both configurations.
+     - tests/test_results.py and tests/test_datasheet.py.
    * - C12
      - make sim stopped at the first failing bench.
      - minor

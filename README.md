@@ -127,7 +127,7 @@ and the whole check (pytest, then `signoff run` on each configuration in signoff
 
     make test
 
-The input nodes carry pA of gate current through gigaohm pseudo-resistors, which Newton and gmin stepping do not resolve. The benches that need an operating point (closed, loop_dm, loop_cm, noise) therefore take it from a 500 ms transient (`optran`), with the truncation-error bound trtol = 1 set once in the `[spice]` table of signoff/telota.toml. Each of them reads its checks (outputs within 30 mV of vcm, input-node shift within 150 mV, supply current above 2 uA) on the first point of a 50 ms run from that state and refuses a drift of either input node over 2 mV. doc/op_study.md, written by `make opstudy`, compares the operating points of each path with the state after a 600 ms settle.
+The input nodes carry pA of gate current through gigaohm pseudo-resistors, which Newton and gmin stepping do not resolve from a cold start. The closed bench therefore takes its operating point from a 500 ms transient (`optran`), with the truncation-error bound trtol = 1 set once in the `[spice]` table of signoff/telota.toml, and reads its checks (outputs within 30 mV of vcm, input-node shift within 150 mV, supply current above 2 uA) on the first point of a 50 ms run from that state, refusing a drift of either input node over 2 mV. The loop benches and the noise bench run the same transient with both outputs held at vcm (benches/hold.inc), then start Newton from every pA node of that state with the outputs released (benches/hold_release.inc, with the seeds written by `python3 -m telota.seeds`). A transient can only settle into a stable state, while Newton finds the balanced point of a loop of either sign, so a common-mode or differential loop that is not stable still gets a margin, and a negative one. doc/op_study.md, written by `make opstudy`, compares the operating points of each path with the state after a 600 ms settle.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
@@ -147,6 +147,18 @@ Other targets:
 | make plots RUNS="DIR ..." | the datasheet's plots in doc/, from the benches' data in the run folders given, searched in order (needs matplotlib, outside CI) |
 
 make model is not built yet (signoff/pending).
+
+## Planted faults
+
+Each fault is a patch in tests/faults that the sign-off applies to a copy of the project before it rebuilds the core's layout and reruns the named row at every corner.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cmfb_polarity | the DDA's sense and reference inputs exchanged, so the common-mode loop turns positive | pm_cm (loop_cm) |
+| miller_node | the nulling device of the Miller capacitor on op returned to d1n | pm_dm (loop_dm) |
+| pair_dummy_on_signal | the last dummy of the input pair wired as a finger of XM1p | LVS of telota_core |
+
+On patched copies at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --corner tt` gave pm_cm = -66.5 deg under cmfb_polarity (115.1 deg without it), and `signoff sim signoff/telota.toml loop_dm --corner tt` gave pm_dm = 9.6 deg under miller_node (120.6 deg without it).
 
 ## Documents
 

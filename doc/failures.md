@@ -92,4 +92,10 @@ With 2 MOhm of degeneration the worst of 30 settled samples was 20.0 mV. A DC se
 
 ## CMFB polarity fault
 
-The planted slip (the DDA's sense and reference inputs exchanged) first changed only the schematic, while every bench simulates the extracted core, so nothing moved. With the patch drawn into the core (`build = "make layout"` in the fault), the common-mode loop turns positive and every settled state latches at a rail: outputs at 1.2 V at tt and near 0 V at ff. loop_cm refuses that state, and so does the mismatch bench, so pm_cm and cm_error_nominal get no value under the fault, and the sign-off counts a run with no value as no catch (`signoff run signoff/telota.toml --only faults`). Newton from nodesets at the balanced state did not find the unstable equilibrium either, with or without reset. The fault stays listed in signoff/pending.
+The planted slip (the DDA's sense and reference inputs exchanged) first changed only the schematic, while every bench simulates the extracted core, so nothing moved. With the patch drawn into the core (`build = "make layout"` in the fault), the common-mode loop turns positive and every settled state latches at a rail: outputs at 1.2 V at tt and near 0 V at ff. A transient can only settle into a stable state, so loop_cm refused the latched state and pm_cm got no value, which the sign-off counts as no catch. Newton from nodesets at vcm went to a rail as well.
+
+The loop benches and the noise bench now reach their operating point in two steps. A 500 ms transient settles the input nodes with both outputs held at vcm through 1 Ohm, and Newton then starts from every pA node of that state (benches/seeds.inc, written by telota/seeds.py) with the outputs released. With the default limit of 100 iterations Newton gave up on this state, so these decks raise itl1 to 3000. This lands on the balanced point whether the loop is stable or not. On the healthy core it is within 0.7 mV (tt) and 2.4 mV (ff) of input-node shift of the held state, and pm_cm (115.1 deg at tt) and pm_dm (120.6 deg) are unchanged. Under the polarity slip the loop gain at 0.01 Hz is -386, and telota/pm.py now counts the phase of such a loop from -180 deg, so pm_cm reads -66.5 deg at tt (runs with `signoff sim signoff/telota.toml loop_cm --corner tt` on a patched copy).
+
+## Miller-node fault
+
+The planted slip returns the nulling device of the Miller capacitor on op to d1n, the other half's first-stage output, instead of d1p. The differential loop then sees the capacitor as positive feedback across the second stage, and pm_dm falls from 120.6 to 9.6 deg at tt, with the reset-mode margin at -8.4 deg (`signoff sim signoff/telota.toml loop_dm --corner tt` on a patched copy with the layout redrawn). The operating point does not move, because the slip touches only a capacitor path. The fault is caught by pm_dm. Before the loop benches took their operating point from Newton, the ringing loop would have left its transient unsettled and the run without a value.
