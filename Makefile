@@ -2,22 +2,27 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 PYTHON ?= python3
+BUILD ?= build
+ISPEC_CORNERS = tt ss ff
 PDK_ROOT ?= /opt/pdk
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ispec size sim crossings opstudy pr test signoff layout layout-png lvs model datasheet
+.PHONY: ispec size devices sim crossings opstudy pr test signoff layout layout-png lvs model datasheet
 
 ispec:
-	$(PYTHON) -m telota.ispec --corner $(CORNER)
+	$(PYTHON) -m telota.ispec $(foreach corner,$(ISPEC_CORNERS),--corner $(corner)) --build $(BUILD)
 
-size: build/ispec/$(CORNER).json
-	$(PYTHON) -m telota.size --corner $(CORNER)
+size: $(BUILD)/ispec/$(CORNER).json
+	$(PYTHON) -m telota.size --corner $(CORNER) --ispec $<
 
-build/ispec/%.json:
-	$(PYTHON) -m telota.ispec --corner $*
+devices: $(BUILD)/ispec/tt.json
+	$(PYTHON) -m telota.devices --out $(BUILD)/devices --ispec $<
+
+$(BUILD)/ispec/%.json:
+	$(PYTHON) -m telota.ispec --corner $* --build $(BUILD)
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 

@@ -2,11 +2,15 @@
 
 Ispec and n are those of the ACM form used for sizing,
 gm/ID = 2 / (n Ut (sqrt(1 + IC) + 1)), whose weak-inversion plateau 1/(n Ut)
-meets its strong-inversion asymptote at ID = 4 Ispec. Both are fitted to the
-simulated gm/ID curve of a 10 um x 10 um device between 35 % and 95 % of its
-measured plateau (IC of about 0.2 to 20), the range that sizing uses. The
-measured plateau alone gives n_peak, which gate leakage and the drift of n
-with gate voltage bias by a few percent.
+meets its strong-inversion asymptote at ID = 4 Ispec. Two constructions are
+made on the simulated gm/ID curve of a 10 um x 10 um device. The fit adjusts
+the whole ACM curve between 35 % and 95 % of the measured plateau (IC of about
+0.2 to 20), the range that sizing uses, and its Ispec is the one sizing reads.
+The crossing construction takes the measured plateau and moves a line of slope
+-1/2 down in current until it meets the curve, and gives a quarter of the
+current where that line crosses the plateau. Its n comes from the measured
+plateau alone, which gate leakage and the drift of n with gate voltage bias by
+a few percent.
 """
 
 import argparse
@@ -85,13 +89,8 @@ def gm_over_id_from_sweep(gate_voltage, drain_current):
     return np.gradient(np.log(drain_current), gate_voltage)
 
 
-def extract_ispec(drain_current, gmid, temperature_c, window=WINDOW):
-    """Ispec (A, for the swept W/L) and n from a gm/ID curve against drain current.
-
-    Raises ValueError when the curve is empty, not finite, not monotonic in
-    current, above the thermal limit 1/Ut, or does not reach from weak
-    inversion (IC <= 0.05) to strong inversion (IC >= 20).
-    """
+def _curve_arrays(drain_current, gmid, temperature_c):
+    """A gm/ID curve in rising current, refused when it is short, not finite, not monotonic or above 1/Ut."""
     drain_current = np.asarray(drain_current, dtype=float)
     gmid = np.asarray(gmid, dtype=float)
     if drain_current.ndim != 1 or drain_current.shape != gmid.shape:
@@ -106,10 +105,54 @@ def extract_ispec(drain_current, gmid, temperature_c, window=WINDOW):
         drain_current, gmid = drain_current[::-1], gmid[::-1]
     if np.any(np.diff(drain_current) <= 0):
         raise ValueError("drain current does not rise monotonically along the curve")
-
     ut = acm.thermal_voltage(temperature_c)
     if gmid.max() * ut >= 1.0:
         raise ValueError(f"gm/ID reaches {gmid.max():.4g} 1/V, above the thermal limit 1/Ut")
+    return drain_current, gmid, ut
+
+
+def _check_reach(drain_current, ispec):
+    lowest = drain_current[0] / ispec
+    highest = drain_current[-1] / ispec
+    if lowest > 0.05:
+        raise ValueError(f"sweep starts at IC = {lowest:.3g} and never reaches weak inversion (IC <= 0.05)")
+    if highest < 20.0:
+        raise ValueError(f"sweep ends at IC = {highest:.3g} and never reaches strong inversion (IC >= 20)")
+
+
+def crossing_ispec(drain_current, gmid, temperature_c):
+    """Ispec (A, for the swept W/L) and n from the crossing of the two asymptotes of a gm/ID curve.
+
+    The plateau is the highest gm/ID. The strong-inversion asymptote is the
+    line plateau * sqrt(Icross / ID), lowered in Icross until it meets the
+    curve, so Icross is the largest ID (gm/ID / plateau)^2 along it, and
+    Ispec = Icross / 4. An ACM curve meets its asymptote only at infinite IC,
+    so a curve that stops at IC = N gives 4 N / (sqrt(1 + N) + 1)^2 of Ispec.
+    """
+    drain_current, gmid, ut = _curve_arrays(drain_current, gmid, temperature_c)
+    plateau = float(gmid.max())
+    crossing = drain_current * (gmid / plateau) ** 2
+    touch = int(np.argmax(crossing))
+    ispec = float(crossing[touch]) / 4.0
+    _check_reach(drain_current, ispec)
+    if touch <= int(np.argmax(gmid)):
+        raise ValueError("the strong-inversion line meets the curve at or below its plateau")
+    return {
+        "ispec": ispec,
+        "n": 1.0 / (ut * plateau),
+        "touch_current": float(drain_current[touch]),
+        "touch_ic": float(drain_current[touch]) / ispec,
+    }
+
+
+def extract_ispec(drain_current, gmid, temperature_c, window=WINDOW):
+    """Ispec (A, for the swept W/L) and n from an ACM fit of a gm/ID curve against drain current.
+
+    Raises ValueError when the curve is empty, not finite, not monotonic in
+    current, above the thermal limit 1/Ut, or does not reach from weak
+    inversion (IC <= 0.05) to strong inversion (IC >= 20).
+    """
+    drain_current, gmid, ut = _curve_arrays(drain_current, gmid, temperature_c)
 
     # fit window below the measured plateau, reached from the strong-inversion end
     peak = int(np.argmax(gmid))
@@ -146,12 +189,7 @@ def extract_ispec(drain_current, gmid, temperature_c, window=WINDOW):
         raise ValueError(f"ACM fit gives n = {n:.3f}, below 1")
     model = acm.gm_over_id(current / ispec, n, ut)
 
-    lowest = drain_current[0] / ispec
-    highest = drain_current[-1] / ispec
-    if lowest > 0.05:
-        raise ValueError(f"sweep starts at IC = {lowest:.3g} and never reaches weak inversion (IC <= 0.05)")
-    if highest < 20.0:
-        raise ValueError(f"sweep ends at IC = {highest:.3g} and never reaches strong inversion (IC >= 20)")
+    _check_reach(drain_current, ispec)
 
     return {
         "ispec": ispec,
@@ -391,6 +429,9 @@ def characterize(corner, build, pdk_root, ngspice="ngspice"):
                   "vgs_start_v": SWEEP_START_V, "vgs_stop_v": corner.vdd, "vgs_step_v": SWEEP_STEP_V},
         "ispec_method": f"ACM gm/ID fitted from {WINDOW[0]:.2f} to {WINDOW[1]:.2f} of the measured plateau; "
                         "Ispec_sq is Ispec of the 10u/10u device per square; vt0 is VGS at IC = 3",
+        "crossing_method": "a quarter of the current where a slope -1/2 line, lowered until it meets the "
+                           "gm/ID curve, crosses the measured plateau",
+        "sizing_uses": "fit",
     }
 
     # Ispec and n
@@ -407,6 +448,7 @@ def characterize(corner, build, pdk_root, ngspice="ngspice"):
             voltage, current = usable_range(voltage, current, corner.temperature_c)
             gmid = gm_over_id_from_sweep(voltage, current)
             fit = extract_ispec(current, gmid, corner.temperature_c)
+            crossing = crossing_ispec(current, gmid, corner.temperature_c)
         except ValueError as error:
             raise CharacterizationError(f"{kind} sweep at {corner.name}: {error}") from None
         gate_source[kind] = gate_voltage_at(NOISE_CURRENT, voltage, current)
@@ -418,6 +460,15 @@ def characterize(corner, build, pdk_root, ngspice="ngspice"):
             "vt0_v": gate_voltage_at(3.0 * fit["ispec"], voltage, current),
             "fit_window_ic": fit["window_ic"],
             "fit_error": fit["fit_error"],
+            "crossing": {
+                "ispec_a": crossing["ispec"],
+                "ispec_sq_a": crossing["ispec"] / squares,
+                "n": crossing["n"],
+                "touch_current_a": crossing["touch_current"],
+                "touch_ic": crossing["touch_ic"],
+                "touch_ic_fit": crossing["touch_current"] / fit["ispec"],
+            },
+            "crossing_minus_fit_pct": 100.0 * (crossing["ispec"] / fit["ispec"] - 1.0),
         }
 
     # gate current
@@ -465,6 +516,13 @@ def characterize(corner, build, pdk_root, ngspice="ngspice"):
     return result
 
 
+SIZING_CHOICE = (
+    "Sizing uses the fit (ispec_sq_a). Its plateau and asymptote are those of the ACM curve that follows "
+    "the simulated gm/ID within about 1 % over the IC range of the design, so they cross at exactly 4 Ispec. "
+    "The crossing construction lowers its slope -1/2 line only until it touches the curve, where the ACM "
+    "curve still lies well below its asymptote, so it reads Ispec low by the difference shown.")
+
+
 def table(result):
     lines = [f"corner {result['corner']}  {result['vdd_v']:g} V  {result['temperature_c']:g} C",
              f"{'device':8} {'Ispec_sq nA':>12} {'n':>7} {'VT0 V':>7} {'flicker nV um/rtHz':>19} {'white nV/rtHz':>14}"]
@@ -479,9 +537,26 @@ def table(result):
     return "\n".join(lines)
 
 
+def comparison(results):
+    lines = ["Ispec per square of the 10u/10u sg13_lv devices, ACM fit against the crossing of the asymptotes",
+             f"{'corner':6} {'device':6} {'fit nA':>8} {'n':>6} {'crossing nA':>12} {'n plateau':>10} "
+             f"{'difference':>11} {'touch IC':>9}"]
+    for result in results:
+        for kind in ("nmos", "pmos"):
+            device = result[kind]
+            crossing = device["crossing"]
+            lines.append(f"{result['corner']:6} {kind:6} {device['ispec_sq_a'] * 1e9:8.2f} {device['n']:6.3f} "
+                         f"{crossing['ispec_sq_a'] * 1e9:12.2f} {crossing['n']:10.3f} "
+                         f"{device['crossing_minus_fit_pct']:10.1f}% {crossing['touch_ic_fit']:9.0f}")
+    lines.append("difference is crossing against fit; touch IC is where the line meets the curve, on the fit's Ispec")
+    lines.append(SIZING_CHOICE)
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telota.ispec", description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", choices=sorted(CORNERS), required=True)
+    parser.add_argument("--corner", choices=sorted(CORNERS), action="append", required=True,
+                        help="a corner to characterise; give it more than once for several")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
     parser.add_argument("--ngspice", default="ngspice")
     arguments = parser.parse_args(argv)
@@ -491,16 +566,20 @@ def main(argv=None):
         sys.exit("ispec: PDK_ROOT is not set")
     if shutil.which(arguments.ngspice) is None:
         sys.exit(f"ispec: {arguments.ngspice} not found")
-    corner = CORNERS[arguments.corner]
-    try:
-        result = characterize(corner, arguments.build, pdk_root, arguments.ngspice)
-    except CharacterizationError as error:
-        sys.exit(f"ispec: {error}")
-
-    output = Path(arguments.build) / "ispec" / f"{corner.name}.json"
-    output.write_text(json.dumps(result, indent=2) + "\n")
-    print(table(result))
-    print(f"written {output}")
+    results = []
+    for name in dict.fromkeys(arguments.corner):
+        corner = CORNERS[name]
+        try:
+            result = characterize(corner, arguments.build, pdk_root, arguments.ngspice)
+        except CharacterizationError as error:
+            sys.exit(f"ispec: {error}")
+        output = Path(arguments.build) / "ispec" / f"{corner.name}.json"
+        output.write_text(json.dumps(result, indent=2) + "\n")
+        print(table(result))
+        print(f"written {output}")
+        print()
+        results.append(result)
+    print(comparison(results))
 
 
 if __name__ == "__main__":

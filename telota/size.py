@@ -1,7 +1,8 @@
-"""First-cut W, L and IC for every telota device from the ACM relations.
+"""W, L and IC of every telota device from its adopted targets and the ACM relations.
 
-Reads the corner's Ispec and n (build/ispec/CORNER.json) and prints SPICE
-instance lines, each with its IC and the reason for its size.
+Reads the corner's Ispec and n (build/ispec/CORNER.json, the ACM fit) and
+prints SPICE instance lines block by block, each with its IC and the reason
+for its size.
 """
 
 import argparse
@@ -13,36 +14,6 @@ from pathlib import Path
 
 from telota import acm
 
-# design targets
-PAIR_CURRENT = 1.0e-6
-PAIR_GM = 25e-6
-PAIR_IC_RANGE = (0.5, 1.0)
-PAIR_AREA_UM2 = 100.0
-TAIL_CURRENT = 2.0e-6
-LOAD_CURRENT = 1.0e-6
-LOAD_L_UM = 10.0
-MIRROR_SIGMA = 0.01
-STAGE2_CURRENT = 0.9e-6
-STAGE2_GM = 27e-6
-STAGE2_IC_MAX = 1.0
-STAGE2_L_UM = 1.0
-RZ_GM_PRODUCT = 2.5
-DDA_TAIL_CURRENT = 0.5e-6
-DDA_IC = 0.2
-DDA_L_UM = 2.0
-DDA_CM_GM = 15e-6
-DDA_LINEAR_V = 0.25
-BETA = 0.074
-CROSSOVER_HZ = 100e3
-LOAD_CAPACITANCE = 1e-12
-FEEDBACK_CAPACITANCE = 200e-15
-INPUT_CAPACITANCE = 2e-12
-INPUT_PARASITIC = 0.5e-12
-
-# bias units fixed by telota_bias
-UNIT_W_UM, UNIT_L_UM, UNIT_CURRENT = 8.0, 4.0, 0.1e-6
-VRZ_DIODE_W_UM, VRZ_DIODE_L_UM, VRZ_DIODE_CURRENT = 1.0, 4.0, 0.1e-6
-
 # delvto sigma times sqrt(W L), V um
 MISMATCH = {"nmos": 3.9e-3, "pmos": 2.2e-3}
 
@@ -50,8 +21,9 @@ MISMATCH = {"nmos": 3.9e-3, "pmos": 2.2e-3}
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 40e-18
 
-FINGER_MAX_UM = 10.0
-FINGER_MIN_UM = 1.0
+RZ_GM_PRODUCT = 2.5
+LOAD_CAPACITANCE = 1e-12
+BETA = 0.074
 
 
 @dataclass
@@ -63,22 +35,6 @@ class Process:
     ispec_sq: dict
     n: dict
     vt0: dict
-
-
-@dataclass
-class Device:
-    name: str
-    nodes: str
-    kind: str
-    w: float
-    l: float
-    ng: int
-    ic: float
-    note: str
-
-    def line(self):
-        return (f"{self.name} {self.nodes} sg13_lv_{self.kind} w={self.w:.2f}u l={self.l:.2f}u ng={self.ng}"
-                f" ; IC {self.ic:.2f}, {self.note}")
 
 
 def load_process(path):
@@ -112,46 +68,11 @@ def aspect_ratio(current, ic, ispec_sq):
     return current / (ic * ispec_sq)
 
 
-def fingers(width_um):
-    """Finger count and total width with every finger from 1 um to 10 um on a 0.01 um grid."""
-    if not width_um >= FINGER_MIN_UM:
-        raise ValueError(f"width {width_um:.3f} um is below one {FINGER_MIN_UM:g} um finger")
-    count = math.ceil(width_um / FINGER_MAX_UM - 1e-9)
-    finger = round(width_um / count, 2)
-    return count, round(finger * count, 2)
-
-
-def placed(name, nodes, kind, width_um, length_um, current, process, note):
-    ng, width = fingers(width_um)
-    length = round(length_um, 2)
-    ic = current / (process.ispec_sq[kind] * width / length)
-    return Device(name, nodes, kind, width, length, ng, ic, note)
-
-
-def gm_of(device, current, process):
-    return current * acm.gm_over_id(device.ic, process.n[device.kind], process.ut)
-
-
-def current_sigma(device, current, process):
-    """Current error of one device from its own threshold mismatch."""
-    gmid = acm.gm_over_id(device.ic, process.n[device.kind], process.ut)
-    return gmid * MISMATCH[device.kind] / math.sqrt(device.w * device.l)
-
-
-def mirror_ic(kind, current, length_um, ratio, process, target=MIRROR_SIGMA):
-    """Highest IC at which a device and its reference (1/ratio of its width, same IC and L) match to target."""
-    def sigma(ic):
-        area = length_um ** 2 * aspect_ratio(current, ic, process.ispec_sq[kind])
-        gmid = acm.gm_over_id(ic, process.n[kind], process.ut)
-        return gmid * MISMATCH[kind] / math.sqrt(area) * math.sqrt(1.0 + ratio)
-
-    low, high = 1e-3, 1e3
-    if sigma(low) > target:
-        raise ValueError(f"{kind} at L = {length_um} um cannot match to {target:.1%}")
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if sigma(middle) <= target else (low, middle)
-    return low
+def finger_count(width_um, finger_um):
+    """Whole fingers of the unit width nearest to width_um, at least one."""
+    if not (width_um > 0 and finger_um > 0):
+        raise ValueError("width and finger width must be positive")
+    return max(1, round(width_um / finger_um))
 
 
 def cmim_side(capacitance):
@@ -160,154 +81,332 @@ def cmim_side(capacitance):
     return round(root, 2)
 
 
-# the amplifier
+def mirror_sigma(kind, ic, areas, process):
+    """Current error between devices of the given gate areas at one IC, from threshold mismatch."""
+    gmid = acm.gm_over_id(ic, process.n[kind], process.ut)
+    return gmid * MISMATCH[kind] * math.sqrt(sum(1.0 / area for area in areas))
+
+
+# adopted targets
+
+@dataclass(frozen=True)
+class Family:
+    """A finger unit and the current it carries; every member is a whole number of these fingers."""
+    kind: str
+    finger_w: float
+    l: float
+    current: float
+    about: str
+
+
+FAMILIES = {
+    "vbp": Family("pmos", 8.0, 4.0, 0.1e-6, "vbp unit"),
+    "load": Family("nmos", 1.0, 8.0, 0.2e-6, "nmos load unit"),
+    "reference": Family("nmos", 2.0, 4.0, 0.1e-6, "iref unit"),
+}
+
+
+@dataclass(frozen=True)
+class Target:
+    name: str
+    nodes: str
+    model: str
+    reason: str
+    family: str = ""
+    current: float = 0.0
+    ic: float = 0.0
+    l: float = 0.0
+    finger_w: float = 0.0
+    w: float = 0.0
+    ng: int = 1
+    segments: int = 1
+    capacitance: float = 0.0
+    density_of: str = ""
+    triode: bool = False
+
+
+def copy(name, nodes, family, current, reason):
+    unit = FAMILIES[family]
+    return Target(name, nodes, f"sg13_lv_{unit.kind}", reason, family=family, current=current)
+
+
+def by_ic(name, nodes, kind, current, ic, length, finger_w, reason):
+    return Target(name, nodes, f"sg13_lv_{kind}", reason, current=current, ic=ic, l=length,
+                  finger_w=finger_w)
+
+
+def fixed(name, nodes, model, w, length, reason, ng=1, current=0.0, segments=1):
+    return Target(name, nodes, model, reason, current=current, w=w, l=length, ng=ng, segments=segments)
+
+
+def twin_name(name):
+    return name.replace("XRdp", "XRdn") if name.startswith("XRdp") else name[:-1] + "n"
+
+
+def pair_of(targets):
+    """Each target followed by its n-side twin, whose reason is 'same as'."""
+    result = []
+    for target in targets:
+        result.append(target)
+        if target.name.endswith("p") or target.name.startswith("XRdp"):
+            twin_nodes = target.nodes
+            for old, new in (("d1p", "d1n"), ("ip", "in"), ("op", "on"), ("zp", "zn"), ("sp", "sn"),
+                             ("tsp", "tsn"), ("trp", "trn"), ("rdp", "rdn")):
+                twin_nodes = " ".join(new if node == old else node for node in twin_nodes.split())
+            twin = Target(**{**target.__dict__, "name": twin_name(target.name), "nodes": twin_nodes,
+                             "reason": f"same as {target.name}"})
+            result.append(twin)
+    return result
+
+
+STAGE1 = [
+    copy("XM0", "tail vbp vdd vdd", "vbp", 3.2e-6, "tail, moderate inversion for 0.1 V of headroom at ss"),
+] + pair_of([
+    by_ic("XM1p", "d1p ip tail tail", "pmos", 1.6e-6, 1.15, 1.5, 9.0,
+          "input pair, short and wide for less gate current per um2, five fingers for the common centroid"),
+    copy("XM3p", "d1p cmc vss vss", "load", 1.6e-6, "load on cmc, low W/L for a higher early voltage"),
+    fixed("XM2p", "d1p vcm tail tail", "sg13_lv_pmos", 1.0, 10.0,
+          "tail bypass, one narrow long finger, so it takes a few nA while the input nodes sit near vcm"),
+])
+
+STAGE2 = pair_of([
+    copy("XM5p", "op d1p vss vss", "load", 0.8e-6, "common source, load fingers, so d1 tracks cmc"),
+    copy("XM6p", "op vbp vdd vdd", "vbp", 0.8e-6, "stage-2 load"),
+    Target("XCcp", "zp op", "cap_cmim", "Miller capacitor, bottom plate on the output",
+           capacitance=3.0e-12),
+    Target("XMzp", "zp vrz d1p vss", "sg13_lv_nmos", "nulling resistor in triode, gate from the vrz "
+           "replica stack", l=2.0, finger_w=0.1, triode=True),
+])
+
+CMFB = pair_of([
+    copy("XMtsp", "tsp vbp vdd vdd", "vbp", 0.4e-6, "split DDA tail"),
+    copy("XMtrp", "trp vbp vdd vdd", "vbp", 0.4e-6, "split DDA tail"),
+    by_ic("XMsp", "cmc sp tsp tsp", "pmos", 0.4e-6, 0.11, 1.0, 10.0,
+          "DDA sense side, wide and short for a low source-gate voltage at the 0.65 V peak at ss"),
+    by_ic("XMrp", "vss vcm trp trp", "pmos", 0.4e-6, 0.11, 1.0, 10.0,
+          "DDA reference side, drain to vss"),
+    fixed("XRdp1", "tsp rdp vss", "rhigh", 0.5, 120.0, "degeneration, first of two pieces"),
+    fixed("XRdp2", "rdp trp vss", "rhigh", 0.5, 120.0, "degeneration, second piece"),
+]) + [
+    copy("XMc", "cmc cmc vss vss", "load", 0.8e-6, "cmc diode, both sense drains, load fingers"),
+]
+
+BIAS = [
+    copy("XM1", "refbottom refbottom vss vss", "reference", 0.1e-6, "takes iref"),
+    copy("XM17", "iref iref refbottom vss", "reference", 0.1e-6, "cascode bias diode"),
+    copy("XM2", "mirrorbottom refbottom vss vss", "reference", 0.1e-6, "copies iref to the vbp diode"),
+    copy("XM18", "vbp iref mirrorbottom vss", "reference", 0.1e-6, "cascode of XM2"),
+    copy("XM3", "vbp vbp vdd vdd", "vbp", 0.1e-6, "vbp diode"),
+    copy("XM4", "vrz vbp vdd vdd", "vbp", 0.1e-6, "vrz stack current"),
+    by_ic("XM5", "vrz vrz zbottom vss", "nmos", 0.1e-6, 2.0, 4.0, 1.0, "vrz top diode"),
+    Target("XM6", "zbottom zbottom vss vss", "sg13_lv_nmos",
+           "vrz bottom diode at the current density and length of stage-2 M5, so the top diode's source sits at d1",
+           current=0.1e-6, l=8.0, finger_w=0.1, density_of="load"),
+] + [
+    fixed(name, nodes, "sg13_lv_pmos", 1.0, 4.0,
+          "vpr line, 5 x 4 um stack of the 1 um finger, a 1/32 copy of vbp at 3.1 nA", current=3.1e-9,
+          segments=5)
+    for name, nodes in (("XM7", "pr1 vbp vdd vdd"), ("XM19", "pr2 vbp pr1 vdd"), ("XM20", "pr3 vbp pr2 vdd"),
+                        ("XM21", "pr4 vbp pr3 vdd"), ("XM8", "vpr vbp pr4 vdd"))
+] + [
+    fixed("XM9", "vpr vpr vss vss", "sg13_hv_nmos", 8.0, 10.0,
+          "eight units of the element sink, thick oxide", ng=8),
+] + [
+    fixed(name, nodes, "sg13_lv_pmos", 1.2, 4.0,
+          "vlk line, 5 x 4 um stack of the 1.2 um finger, a 1/28 copy of vbp at 3.6 nA", current=3.6e-9,
+          segments=5)
+    for name, nodes in (("XM10", "lk4 vbp vdd vdd"), ("XM22", "lk5 vbp lk4 vdd"), ("XM23", "lk6 vbp lk5 vdd"),
+                        ("XM24", "lk7 vbp lk6 vdd"), ("XM11", "lksource vbp lk7 vdd"))
+] + [
+    fixed(name, nodes, "sg13_lv_pmos", 2.5, 10.0,
+          "gate-current replica, 4 x 10 um stack with 100 um2 of gate", current=3.6e-9, segments=4)
+    for name, nodes in (("XM12", "lk1 vlk lksource lksource"), ("XM13", "lk2 vlk lk1 lksource"),
+                        ("XM14", "lk3 vlk lk2 lksource"), ("XM15", "vss vlk lk3 lksource"))
+] + [
+    fixed("XM16", "vlk vlk vss vss", "sg13_hv_nmos", 5.0, 10.0,
+          "replica sink diode, five units against five in each sink, thick oxide for pA", ng=5),
+]
+
+PR_ELEMENT = [
+    fixed("XM1", "l g m m", "sg13_lv_pmos", 0.3, 1.1,
+          "element half, 0.33 um2 of gate on m, loop width 0.3 um"),
+    fixed("XM2", "r g m m", "sg13_lv_pmos", 0.3, 1.1, "same as XM1"),
+    by_ic("XM3", "vss m y y", "pmos", 0.7e-9, 0.1, 2.0, 0.3, "follower, one finger of the loop width"),
+    by_ic("XM6", "z z y y", "pmos", 0.21e-9, 0.008, 0.5, 0.3, "upper level-shift diode, loop width"),
+    by_ic("XM7", "g g z z", "pmos", 0.21e-9, 0.008, 0.5, 0.3, "lower level-shift diode, loop width"),
+    by_ic("XM8", "y vsource vdd vdd", "pmos", 0.7e-9, 0.08, 10.0, 2.0,
+          "follower source, long for output resistance across the swing"),
+    fixed("XM9", "g vsink vss vss", "sg13_hv_nmos", 0.65, 10.0, "0.21 nA sink, thick oxide for low leakage"),
+]
+
+PR = [
+    by_ic("XM1", "vsource vsource vdd vdd", "pmos", 0.35e-9, 0.08, 10.0, 1.0,
+          "diode for the element sources, half their width"),
+    fixed("XM2", "vsource vpr vss vss", "sg13_hv_nmos", 1.0, 10.0, "one sink unit feeding the diode"),
+    fixed("XM3", "a vlk vss vss", "sg13_hv_nmos", 5.0, 10.0,
+          "gate-current sink, five units like the replica diode", ng=5),
+    fixed("XM4", "a rst reset vss", "sg13_lv_nmos", 0.36, 0.3, "reset switch, 19 kOhm at ss"),
+    fixed("XR1", "reset b vss", "rhigh", 0.5, 340.0, "reset path, 1.0 MOhm"),
+]
+
+LOOP = [
+    Target(f"XCi{side}{index}", f"x{side} in{side}", "cap_cmim",
+           "input capacitor unit, bottom plate on the input" if index == 1 else f"same as XCi{side}1",
+           capacitance=0.2e-12)
+    for side in "pn" for index in range(1, 11)
+] + [
+    Target("XCfp", "xp outn", "cap_cmim", "feedback capacitor, one input unit, bottom plate on the output",
+           capacitance=0.2e-12),
+    Target("XCfn", "xn outp", "cap_cmim", "same as XCfp", capacitance=0.2e-12),
+]
+
+BLOCKS = (("telota_loop", LOOP), ("telota_stage1", STAGE1), ("telota_stage2", STAGE2), ("telota_cmfb", CMFB),
+          ("telota_bias", BIAS), ("telota_pr_element", PR_ELEMENT), ("telota_pr", PR))
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: str
+    model: str
+    w: float
+    l: float
+    ng: int
+    ic: float
+    note: str
+
+    def line(self):
+        if self.model == "cap_cmim":
+            return f"{self.name} {self.nodes} {self.model} w={self.w:g}u l={self.l:g}u ; {self.note}"
+        ng = f" ng={self.ng}" if self.ng > 1 else ""
+        ic = f"IC {self.ic:.3g}, " if self.ic > 0 else ""
+        return f"{self.name} {self.nodes} {self.model} w={self.w:g}u l={self.l:g}u{ng} ; {ic}{self.note}"
+
+
+def amps(current):
+    return f"{current * 1e6:.3g} uA" if current >= 0.1e-6 else f"{current * 1e9:.3g} nA"
+
+
+def ic_of(kind, current, w, length, process):
+    return current / (process.ispec_sq[kind] * w / length) if current > 0 and kind else 0.0
+
+
+def stage2_gm(process):
+    """gm of M5, a family of load fingers at 0.8 uA."""
+    m5 = next(target for target in STAGE2 if target.name == "XM5p")
+    unit = FAMILIES[m5.family]
+    ic = ic_of(unit.kind, unit.current, unit.finger_w, unit.l, process)
+    return m5.current * acm.gm_over_id(ic, process.n[unit.kind], process.ut)
+
+
+def realise(target, process):
+    """The device a target asks for at this corner's Ispec."""
+    kind = target.model.rsplit("_", 1)[-1] if target.model.startswith("sg13_lv_") else ""
+    if target.triode:
+        return nulling_resistor(target, stage2_gm(process), process)
+    if target.family:
+        unit = FAMILIES[target.family]
+        ng = round(target.current / unit.current)
+        if ng < 1 or abs(ng * unit.current - target.current) > 1e-3 * target.current:
+            raise ValueError(f"{target.name}: {target.current:g} A is not a whole number of "
+                             f"{unit.current:g} A fingers")
+        w = ng * unit.finger_w
+        ic = ic_of(kind, unit.current, unit.finger_w, unit.l, process)
+        note = f"{amps(target.current)}, {ng} x {unit.about} {unit.finger_w:g}u/{unit.l:g}u, {target.reason}"
+        return Device(target.name, target.nodes, target.model, w, unit.l, ng, ic, note)
+    if target.ic > 0:
+        width = aspect_ratio(target.current, target.ic, process.ispec_sq[kind]) * target.l
+        ng = finger_count(width, target.finger_w)
+        w = round(ng * target.finger_w, 3)
+        ic = ic_of(kind, target.current, w, target.l, process)
+        note = f"{amps(target.current)}, {target.reason}"
+        return Device(target.name, target.nodes, target.model, w, target.l, ng, ic, note)
+    if target.density_of:
+        unit = FAMILIES[target.density_of]
+        density = ic_of(unit.kind, unit.current, unit.finger_w, unit.l, process)
+        width = aspect_ratio(target.current, density, process.ispec_sq[kind]) * target.l
+        w = round(round(width / target.finger_w) * target.finger_w, 3)
+        ic = ic_of(kind, target.current, w, target.l, process)
+        note = f"{amps(target.current)}, {target.reason}"
+        return Device(target.name, target.nodes, target.model, w, target.l, 1, ic, note)
+    if target.capacitance > 0:
+        side = round(cmim_side(target.capacitance), 1)
+        note = f"{target.capacitance * 1e12:.2g} pF, {target.reason}"
+        return Device(target.name, target.nodes, target.model, side, side, 1, 0.0, note)
+    if target.w > 0:
+        ic = ic_of(kind, target.current, target.w, target.l * target.segments, process)
+        return Device(target.name, target.nodes, target.model, target.w, target.l, target.ng, ic,
+                      target.reason)
+    raise ValueError(f"{target.name}: target gives no size")
+
+
+def nulling_resistor(target, gm5, process):
+    """Triode device of RZ_GM_PRODUCT / gm5 whose forward IC is that of the vrz top diode."""
+    diode = realise(next(t for t in BIAS if t.name == "XM5"), process)
+    forward_ic = diode.ic
+    resistance = RZ_GM_PRODUCT / gm5
+    ispec = process.ut / (2 * resistance * (math.sqrt(1 + forward_ic) - 1))
+    width = ispec / process.ispec_sq["nmos"] * target.l
+    w = round(max(1, round(width / target.finger_w)) * target.finger_w, 2)
+    achieved = acm.triode_resistance(process.ispec_sq["nmos"] * w / target.l, forward_ic, process.ut)
+    note = (f"{target.reason}, forward IC {forward_ic:.3g} of the top diode, "
+            f"{achieved / 1e3:.0f} kOhm = {achieved * gm5:.2f}/gm5")
+    if target.reason.startswith("same as"):
+        note = target.reason
+    return Device(target.name, target.nodes, target.model, w, target.l, 1, 0.0, note)
+
 
 def size(process):
-    lines = []
-    ut = process.ut
+    devices = {block: [realise(target, process) for target in targets] for block, targets in BLOCKS}
+    found = {(block, device.name): device for block in devices for device in devices[block]}
+    targets = {(block, target.name): target for block, group in BLOCKS for target in group}
 
-    # input pair
-    gmid_target = PAIR_GM / PAIR_CURRENT
-    try:
-        ic_for_gm = acm.ic_from_gm_over_id(gmid_target, process.n["pmos"], ut)
-    except ValueError:
-        ic_for_gm = 0.0
-    ic_pair = min(max(ic_for_gm, PAIR_IC_RANGE[0]), PAIR_IC_RANGE[1])
-    ratio = aspect_ratio(PAIR_CURRENT, ic_pair, process.ispec_sq["pmos"])
-    length = round(math.sqrt(PAIR_AREA_UM2 / ratio), 2)
-    pair = [placed(name, nodes, "pmos", ratio * length, length, PAIR_CURRENT, process, "")
-            for name, nodes in (("XM1a", "d1p ip tail tail"), ("XM1b", "d1n in tail tail"))]
-    gm1 = gm_of(pair[0], PAIR_CURRENT, process)
-    for device in pair:
-        device.note = (f"gm {gm1 * 1e6:.1f} uS, input pair, W L {device.w * device.l:.0f} um2 for flicker "
-                       f"(the {PAIR_GM * 1e6:.0f} uS target alone asks IC {ic_for_gm:.2f})")
+    gm5 = stage2_gm(process)
+    pair = found["telota_stage1", "XM1p"]
+    gm1 = targets["telota_stage1", "XM1p"].current * acm.gm_over_id(pair.ic, process.n["pmos"], process.ut)
+    load, cmc = found["telota_stage1", "XM3p"], found["telota_cmfb", "XMc"]
+    sigma = mirror_sigma("nmos", load.ic, (load.w * load.l, cmc.w * cmc.l), process)
+    miller = targets["telota_stage2", "XCcp"].capacitance
+    core = sum(target.current for (block, _), target in targets.items()
+               if block in ("telota_stage1", "telota_stage2", "telota_cmfb") and target.family == "vbp")
 
-    # bias unit and its copies
-    unit = placed("XMB", "vbp vbp vdd vdd", "pmos", UNIT_W_UM, UNIT_L_UM, UNIT_CURRENT, process, "")
-    unit.note = f"vbp diode unit, {UNIT_CURRENT * 1e6:.1f} uA"
+    lines = [f"* telota sizes at {process.corner} ({process.vdd:g} V, {process.temperature_c:g} C), "
+             f"Ut {process.ut * 1e3:.2f} mV",
+             f"* Ispec_sq from the ACM fit: nmos {process.ispec_sq['nmos'] * 1e9:.1f} nA (n {process.n['nmos']:.3f}), "
+             f"pmos {process.ispec_sq['pmos'] * 1e9:.1f} nA (n {process.n['pmos']:.3f})"]
+    for block, _ in BLOCKS:
+        lines.append("")
+        lines.append(f"* {block}")
+        lines.extend(device.line() for device in devices[block])
 
-    def copy(name, nodes, current, role):
-        units = round(current / UNIT_CURRENT)
-        device = placed(name, nodes, "pmos", units * UNIT_W_UM, UNIT_L_UM, current, process, "")
-        sigma = math.hypot(current_sigma(device, current, process), current_sigma(unit, UNIT_CURRENT, process))
-        device.note = (f"{role}, {units} units of the vbp diode, Vdsat {acm.vdsat(device.ic, ut) * 1e3:.0f} mV, "
-                       f"sigma(I) {sigma:.2%} against the diode")
-        return device
-
-    tail = copy("XM0", "tail vbp vdd vdd", TAIL_CURRENT, "stage-1 tail")
-
-    # stage-1 loads and the cmc diode, matched at L = 10 um
-    sense_current = 2 * (DDA_TAIL_CURRENT / 2)
-    mirror_ratio = LOAD_CURRENT / sense_current
-    ic_load = mirror_ic("nmos", LOAD_CURRENT, LOAD_L_UM, mirror_ratio, process)
-    load_ratio = aspect_ratio(LOAD_CURRENT, ic_load, process.ispec_sq["nmos"])
-    loads = [placed(name, nodes, "nmos", load_ratio * LOAD_L_UM, LOAD_L_UM, LOAD_CURRENT, process, "")
-             for name, nodes in (("XM3a", "d1p cmc vss vss"), ("XM3b", "d1n cmc vss vss"))]
-    diode_current = LOAD_CURRENT / mirror_ratio
-    cmc_diode = placed("XM4", "cmc cmc vss vss", "nmos", loads[0].w / mirror_ratio, LOAD_L_UM, diode_current,
-                       process, "")
-    mirror_sigma = math.hypot(current_sigma(loads[0], LOAD_CURRENT, process),
-                              current_sigma(cmc_diode, diode_current, process))
-    for device in loads:
-        device.note = (f"stage-1 load on cmc, sigma(I) {mirror_sigma:.2%} against the cmc diode, "
-                       f"Vdsat {acm.vdsat(device.ic, ut) * 1e3:.0f} mV")
-    cmc_diode.note = f"cmc diode, {diode_current * 1e6:.2f} uA from the DDA sense drains, loads' IC and L"
-
-    # stage 2
-    try:
-        ic_stage2 = acm.ic_from_gm_over_id(STAGE2_GM / STAGE2_CURRENT, process.n["nmos"], ut)
-    except ValueError:
-        ic_stage2 = 0.05
-    ic_stage2 = min(ic_stage2, STAGE2_IC_MAX)
-    stage2_ratio = aspect_ratio(STAGE2_CURRENT, ic_stage2, process.ispec_sq["nmos"])
-    stage2 = [placed(name, nodes, "nmos", stage2_ratio * STAGE2_L_UM, STAGE2_L_UM, STAGE2_CURRENT, process, "")
-              for name, nodes in (("XM5a", "op d1p vss vss"), ("XM5b", "on d1n vss vss"))]
-    gm5 = gm_of(stage2[0], STAGE2_CURRENT, process)
-    for device in stage2:
-        device.note = f"gm {gm5 * 1e6:.1f} uS, common source, Vdsat {acm.vdsat(device.ic, ut) * 1e3:.0f} mV"
-    stage2_loads = [copy(name, nodes, STAGE2_CURRENT, "stage-2 load")
-                    for name, nodes in (("XM6a", "op vbp vdd vdd"), ("XM6b", "on vbp vdd vdd"))]
-
-    # Miller capacitor
-    miller = BETA * gm1 / (2 * math.pi * CROSSOVER_HZ)
-    side = cmim_side(miller)
-    feedback_load = FEEDBACK_CAPACITANCE * (INPUT_CAPACITANCE + INPUT_PARASITIC) / (
-        FEEDBACK_CAPACITANCE + INPUT_CAPACITANCE + INPUT_PARASITIC)
-    output_pole = gm5 / (2 * math.pi * (LOAD_CAPACITANCE + feedback_load))
-
-    # nulling resistor, biased like the vrz top diode
-    vrz_diode_ic = VRZ_DIODE_CURRENT / (process.ispec_sq["nmos"] * VRZ_DIODE_W_UM / VRZ_DIODE_L_UM)
-    charge = math.sqrt(1 + vrz_diode_ic)
-    vrz_diode_vgs = process.vt0["nmos"] + process.n["nmos"] * ut * (charge - 2 + math.log(charge - 1))
-    resistance = RZ_GM_PRODUCT / gm5
-    rz_ispec = ut / (2 * resistance * (math.sqrt(1 + vrz_diode_ic) - 1))
-    rz_width = rz_ispec / process.ispec_sq["nmos"] * VRZ_DIODE_L_UM
-    nulling = []
-    for name, nodes in (("XMRa", "cp vrz d1p vss"), ("XMRb", "cn vrz d1n vss")):
-        device = placed(name, nodes, "nmos", rz_width, VRZ_DIODE_L_UM, VRZ_DIODE_CURRENT, process, "")
-        device.ic = vrz_diode_ic
-        achieved = acm.triode_resistance(process.ispec_sq["nmos"] * device.w / device.l, vrz_diode_ic, ut)
-        device.note = (f"forward IC of the vrz top diode, Rz {achieved / 1e3:.0f} kOhm = "
-                       f"{achieved * gm5:.2f}/gm5 in triode, L of that diode so Rz tracks it")
-        nulling.append(device)
-
-    # CMFB DDA
-    dda_tails = [copy(name, nodes, DDA_TAIL_CURRENT, "DDA tail")
-                 for name, nodes in (("XM7a", "ta vbp vdd vdd"), ("XM7b", "tb vbp vdd vdd"))]
-    dda_current = DDA_TAIL_CURRENT / 2
-    dda_ratio = aspect_ratio(dda_current, DDA_IC, process.ispec_sq["pmos"])
-    dda = [placed(name, nodes, "pmos", dda_ratio * DDA_L_UM, DDA_L_UM, dda_current, process, "")
-           for name, nodes in (("XM8a", "cmc sp ta ta"), ("XM8b", "vss vcm ta ta"),
-                               ("XM8c", "cmc sn tb tb"), ("XM8d", "vss vcm tb tb"))]
-    gm_dda = gm_of(dda[0], dda_current, process)
-    # each side's load copies 2x the cmc diode, which takes both sense drains
-    side_gain = 2 * 2
-    degeneration = max(0.0, side_gain / DDA_CM_GM - 2 / gm_dda)
-    cm_gm = side_gain / (2 / gm_dda + degeneration)
-    steering = dda_current * (2 / gm_dda + degeneration)
-    linear_degeneration = DDA_LINEAR_V / dda_current - 2 / gm_dda
-    for device in dda:
-        role = "sense" if "cmc" in device.nodes.split()[0] else "reference"
-        device.note = (f"DDA {role} side, gm {gm_dda * 1e6:.2f} uS, "
-                       f"sigma(VT) {MISMATCH['pmos'] / math.sqrt(device.w * device.l) * 1e3:.2f} mV")
-
-    # report
-    def spice_comment(text):
-        lines.append(f"* {text}")
-
-    spice_comment(f"telota first-cut sizes at {process.corner} ({process.vdd:g} V, {process.temperature_c:g} C), "
-                  f"Ut {ut * 1e3:.2f} mV")
-    spice_comment(f"Ispec_sq nmos {process.ispec_sq['nmos'] * 1e9:.1f} nA (n {process.n['nmos']:.3f}), "
-                  f"pmos {process.ispec_sq['pmos'] * 1e9:.1f} nA (n {process.n['pmos']:.3f})")
     lines.append("")
-    spice_comment("bias")
-    lines.append(unit.line())
-    lines.append("")
-    spice_comment("stage 1")
-    lines.extend(device.line() for device in pair + [tail] + loads)
-    lines.append("")
-    spice_comment("stage 2")
-    lines.extend(device.line() for device in stage2 + stage2_loads + nulling)
-    for name, nodes in (("XCca", "cp op"), ("XCcb", "cn on")):
-        lines.append(f"{name} {nodes} cap_cmim w={side:.2f}u l={side:.2f}u ; Cc {miller * 1e12:.2f} pF, "
-                     f"fc = beta gm1 / (2 pi Cc) = {CROSSOVER_HZ / 1e3:.0f} kHz at beta {BETA}")
-    spice_comment(f"output pole gm5 / (2 pi CL) {output_pole / 1e6:.2f} MHz with CL "
-                  f"{(LOAD_CAPACITANCE + feedback_load) * 1e12:.2f} pF (load and feedback network)")
-    spice_comment(f"Rz target {resistance / 1e3:.0f} kOhm; vrz sits one top-diode VGS "
-                  f"({vrz_diode_vgs:.3f} V without body effect) above d1")
-    lines.append("")
-    spice_comment("CMFB DDA")
-    lines.extend(device.line() for device in dda_tails + dda + [cmc_diode])
-    spice_comment(f"CM transconductance per side 4 / (2/gm + R): {cm_gm * 1e6:.1f} uS with "
-                  f"R = {degeneration / 1e3:.0f} kOhm between each pair's sources (target {DDA_CM_GM * 1e6:.0f} uS)")
-    spice_comment(f"one side steers fully at {steering * 1e3:.0f} mV; steering at {DDA_LINEAR_V:g} V needs "
-                  f"R = {linear_degeneration / 1e3:.0f} kOhm and gives {side_gain / (DDA_LINEAR_V / dda_current) * 1e6:.1f} uS")
-    spice_comment(f"CM crossover G_cm / (2 pi Cc) {cm_gm / (2 * math.pi * miller) / 1e3:.0f} kHz against a third "
-                  f"of the output pole, {output_pole / 3e3:.0f} kHz")
-    lines.append("")
-    core = TAIL_CURRENT + 2 * STAGE2_CURRENT + 2 * DDA_TAIL_CURRENT
-    spice_comment(f"core current from vdd {core * 1e6:.2f} uA, bias not counted")
+    lines.append(f"* gm1 {gm1 * 1e6:.1f} uS, gm5 {gm5 * 1e6:.1f} uS, sigma(I) of a load against the cmc diode "
+                 f"{sigma:.2%}")
+    lines.append(f"* crossover beta gm1 / (2 pi Cc) {BETA * gm1 / (2 * math.pi * miller) / 1e3:.0f} kHz, "
+                 f"output pole gm5 / (2 pi CL) {gm5 / (2 * math.pi * LOAD_CAPACITANCE) / 1e6:.2f} MHz")
+    lines.append(f"* core current from vdd {core * 1e6:.2f} uA, bias not counted")
     return lines
+
+
+def devices_of(lines):
+    """Name, block, W, L and ng of every instance line that size() printed."""
+    found = {}
+    block = ""
+    for line in lines:
+        if line.startswith("* telota_"):
+            block = line[2:].strip()
+            continue
+        if not line.startswith("X"):
+            continue
+        fields = line.split(";", 1)[0].split()
+        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+        found[block, fields[0]] = {
+            "model": [field for field in fields if "=" not in field][-1],
+            "w": float(parameters["w"].rstrip("u")),
+            "l": float(parameters["l"].rstrip("u")),
+            "ng": int(parameters.get("ng", 1)),
+        }
+    return found
 
 
 def main(argv=None):

@@ -48,6 +48,77 @@ def test_recovers_from_gate_sweep(ispec_a, n, celsius):
     assert fit["n"] == pytest.approx(n, rel=0.02)
 
 
+@pytest.mark.parametrize("ispec_a, n, celsius", [(220e-9, 1.25, 27.0), (60e-9, 1.40, 70.0)])
+def test_both_constructions_recover_ispec_and_n(ispec_a, n, celsius):
+    # an ACM curve meets its strong-inversion asymptote only at infinite IC, hence IC up to 1e5
+    current, gmid = acm_curve(ispec_a, n, celsius, ic_high=1e5, points=1500)
+    fit = ispec.extract_ispec(current, gmid, celsius)
+    crossing = ispec.crossing_ispec(current, gmid, celsius)
+    for found in (fit, crossing):
+        assert found["ispec"] == pytest.approx(ispec_a, rel=0.02)
+        assert found["n"] == pytest.approx(n, rel=0.02)
+
+
+def test_crossing_of_a_curve_that_stops_at_ic_300():
+    current, gmid = acm_curve(100e-9, 1.3, 27.0, ic_high=300.0)
+    crossing = ispec.crossing_ispec(current, gmid, 27.0)
+    assert crossing["ispec"] == pytest.approx(100e-9 * 300 / (np.sqrt(301) + 1) ** 2, rel=1e-3)
+    assert crossing["touch_current"] == pytest.approx(300 * 100e-9, rel=1e-6)
+
+
+def test_crossing_is_a_quarter_of_the_asymptotes_crossing():
+    # a line plateau * sqrt(4 Ispec / ID) through a point of a pure square-law tail
+    ut = thermal_voltage(27.0)
+    current = np.logspace(-12, -4, 400)
+    plateau = 1 / (1.3 * ut)
+    gmid = np.minimum(plateau * 0.999, plateau * np.sqrt(4 * 50e-9 / current))
+    crossing = ispec.crossing_ispec(current, gmid, 27.0)
+    assert crossing["ispec"] == pytest.approx(50e-9 / 0.999 ** 2, rel=1e-6)
+
+
+def test_crossing_scales_with_current_in_either_order():
+    current, gmid = acm_curve(100e-9, 1.3, 27.0)
+    single = ispec.crossing_ispec(current, gmid, 27.0)["ispec"]
+    double = ispec.crossing_ispec(2 * current, gmid, 27.0)["ispec"]
+    reverse = ispec.crossing_ispec(current[::-1], gmid[::-1], 27.0)["ispec"]
+    assert double / single == pytest.approx(2.0, rel=1e-9)
+    assert reverse == pytest.approx(single, rel=1e-12)
+
+
+@pytest.mark.parametrize("ic_low, ic_high, message", [(0.3, 1e5, "weak inversion"), (1e-4, 5.0, "strong inversion")])
+def test_crossing_needs_both_ends(ic_low, ic_high, message):
+    current, gmid = acm_curve(100e-9, 1.3, 27.0, ic_low=ic_low, ic_high=ic_high)
+    with pytest.raises(ValueError, match=message):
+        ispec.crossing_ispec(current, gmid, 27.0)
+
+
+@pytest.mark.parametrize("spoil", ["empty", "nan", "negative", "thermal", "unequal"])
+def test_crossing_refuses_a_garbled_curve(spoil):
+    current, gmid = acm_curve(100e-9, 1.3, 27.0)
+    if spoil == "empty":
+        current, gmid = current[:0], gmid[:0]
+    elif spoil == "nan":
+        gmid[200] = np.nan
+    elif spoil == "negative":
+        current[5] = -1e-12
+    elif spoil == "thermal":
+        gmid = gmid * 1.3 / 0.9
+    else:
+        gmid = gmid[:-1]
+    with pytest.raises(ValueError):
+        ispec.crossing_ispec(current, gmid, 27.0)
+
+
+def test_comparison_names_both_and_the_choice():
+    result = {"corner": "tt"}
+    for kind, fit, crossing in (("nmos", 200e-9, 166e-9), ("pmos", 46e-9, 36e-9)):
+        result[kind] = {"ispec_sq_a": fit, "n": 1.2, "crossing_minus_fit_pct": 100 * (crossing / fit - 1),
+                        "crossing": {"ispec_sq_a": crossing, "n": 1.19, "touch_ic_fit": 150.0}}
+    text = ispec.comparison([result])
+    assert "200.00" in text and "166.00" in text and "-17.0%" in text and "-21.7%" in text
+    assert "Sizing uses the fit" in text
+
+
 def test_ispec_scales_with_current():
     current, gmid = acm_curve(100e-9, 1.3, 27.0)
     single = ispec.extract_ispec(current, gmid, 27.0)["ispec"]
