@@ -2,7 +2,7 @@
 .subckt telota_stage2 d1p d1n op on vbp vrz vdd vss
 
 * common source
-XM5p op d1p vss vss sg13_lv_nmos w=4u l=8u ng=4 ; 0.8 uA, IC 7, four load fingers, so d1 tracks cmc
+XM5p op d1p vss vss sg13_lv_nmos w=4u l=8u ng=4 ; 0.8 uA, IC 8, four load fingers, so d1 tracks cmc
 XM5n on d1n vss vss sg13_lv_nmos w=4u l=8u ng=4 ; same as XM5p
 
 * loads
@@ -14,7 +14,7 @@ XCcp zp op cap_cmim w=44.7u l=44.7u ; 3.0 pF, crossover beta gm1 / (2 pi Cc) nea
 XCcn zn on cap_cmim w=44.7u l=44.7u ; same as XCcp
 
 * nulling resistor between cc and d1, where the node is quiet
-XMzp zp vrz d1p vss sg13_lv_nmos w=0.7u l=2u ; triode, about 2.5 / gm5 from the vrz replica stack, sets the zero near the output pole in reset
+XMzp zp vrz d1p vss sg13_lv_nmos w=0.7u l=2u ; triode, 307 kOhm (3.9 / gm5) from the vrz replica stack, sets the zero near the output pole in reset
 XMzn zn vrz d1n vss sg13_lv_nmos w=0.7u l=2u ; same as XMzp
 
 .ends telota_stage2
