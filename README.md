@@ -2,7 +2,7 @@
 
 telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor chip on IHP SG13G2. It gives a gain of 10 from 100 Hz to 20 kHz and draws about 7 uA from 1.2 V. The input capacitors (2 pF) couple the sensor into the virtual-ground nodes of a two-stage Miller OTA, and the feedback capacitors (200 fF) set the gain. A series MOS pseudo-resistor across each feedback capacitor holds the DC level of the input nodes, and a reset switch shorts it at start-up.
 
-Microwatt fully differential OTAs usually sense their output common mode with resistors, which either load the output stage or need megaohm parts. telota senses the common mode at transistor gates with a differential-difference amplifier (DDA), so nothing resistive hangs on the outputs. Every device is sized from its inversion coefficient IC = ID/Ispec with the ACM relation gm/ID = 2/(n Ut (sqrt(1+IC)+1)), in which Ispec is a quarter of the drain current where the weak-inversion plateau and the strong-inversion asymptote of a 10 um x 10 um device cross.
+Microwatt fully differential OTAs usually sense their output common mode with resistors, which either load the output stage or need megaohm parts. telota senses the common mode at transistor gates with a differential-difference amplifier (DDA), so nothing resistive hangs on the outputs. Every device is sized from its inversion coefficient IC = ID/Ispec with the ACM relation gm/ID = 2/(n Ut (sqrt(1+IC)+1)), in which Ispec is a quarter of the drain current where the weak-inversion plateau and the strong-inversion asymptote of a 10 um x 10 um device cross. Sizing takes Ispec and n from a fit of the whole ACM curve, whose asymptotes cross at exactly 4 Ispec, because a tangent drawn on the simulated curve reads 16 % to 22 % lower (doc/sizing.md).
 
 ```
               +---- Cf 200f ----------------------------------+
@@ -135,8 +135,9 @@ Other targets:
 
 | Target | Action |
 |---|---|
-| make ispec CORNER=tt | Ispec and n of sg13_lv nmos and pmos, gate current per um and flicker density, into build/ispec/tt.json |
-| make size | first-cut W, L and IC of every device from the plan's gm, GBW and load targets, as SPICE lines. The adopted sizes in cir/ depart from it where doc/failures.md gives the reason (the NMOS early voltage above all). |
+| make ispec | Ispec and n of sg13_lv nmos and pmos at tt, ss and ff by the fit of the whole ACM curve and by the asymptote crossing, with their difference, plus gate current per um and flicker density, into build/ispec/CORNER.json (doc/sizing.md) |
+| make size CORNER=tt | W, L and IC of every device from the adopted targets (finger families, IC targets and fixed sizes, each with its reason) as SPICE lines; tests/test_size.py compares them with cir/ and lists the two departures |
+| make devices | doc/devices_tt.csv, gm/ID of every core device from the ACM relation against the simulated operating point of the closed bench at tt |
 | make sim CORNER=ss TEMP=0 VDD=1.08 | every bench at one corner through `signoff sim`, reporting each and failing at the end if any failed |
 | make pr CORNER=ff | the pseudo-resistor block bench (about 2.5 minutes a corner) |
 | make layout | the core's GDS, build/gds/telota_core.gds (built in CI, never committed) |
@@ -162,6 +163,6 @@ On patched copies at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and doc/failures.md the design failures met.
+doc/design_review.rst holds the review of the plan and doc/failures.md the design failures met. doc/sizing.md describes the sizing flow and the two Ispec constructions.
 
 doc/datasheet.md is the datasheet, written from the last sign-off runs by `make datasheet`, with the plots of `make plots` beside it.
