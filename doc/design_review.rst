@@ -18,8 +18,8 @@ First review
    * - R1
      - Gate current of the 45 um input devices (10.6 pA at tt, 25 pA at ff, 70 C, measured) flows out through a pseudo-resistor above 9 GOhm and lifts xp above the output.
      - serious
-     - Shift budgeted (50 mV at tt and ss, 150 mV at ff). telota_pr sinks 6/5 of a replica's gate current at xp, which tracks the input device within 4 % at tt and 15 % at ff.
-     - closed.shift_mv and closed.f_low_hz at every corner (-12 mV and 38.8 Hz at tt). ss has no operating point yet (signoff/pending). The crossing run at ff, 1.08 V, 70 C is not run yet.
+     - Shift budgeted (50 mV at tt and ss, 150 mV at ff). telota_pr sinks a one-to-one copy of a replica's gate current at xp, which the pr bench puts at 0.86 to 0.96 of the input device's gate current in the crossing runs.
+     - closed.shift_mv and closed.f_low_hz at every corner, and the crossing runs in doc/crossings.md (-85.2 mV and 53.1 Hz at ff, 1.08 V, 70 C).
    * - R2
      - A short series pseudo-resistor distorts the 1 kHz feedback current.
      - serious

@@ -41,6 +41,13 @@ def figures(text):
     return found, errors
 
 
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"crossings: no commit to name: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
 def run_case(bench, corner, extra, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)] + extra
     result = subprocess.run(command, capture_output=True, text=True)
@@ -90,7 +97,8 @@ def main(argv=None):
         rows.append((bench, PASSIVES, command, found, errors))
 
     lines = ["# Crossing runs", "",
-             "Written by `make crossings` (telota/crossings.py) from the runs listed below. "
+             "Written by `make crossings` (telota/crossings.py) from the runs listed below, "
+             f"at commit {commit()}. "
              "Each row is one run of a block's shortest bench outside the three corners of the configuration.", ""]
     failed = 0
     for bench, label, command, found, errors in rows:
