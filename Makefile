@@ -8,7 +8,7 @@ BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: ispec size sim crossings opstudy pr test signoff layout layout-png lvs model datasheet
+.PHONY: ispec size sim crossings opstudy pr test signoff layout layout-png lvs model datasheet linearity
 
 ispec:
 	$(PYTHON) -m telota.ispec --corner $(CORNER)
@@ -29,7 +29,8 @@ sim:
 	done; \
 	if [ -n "$$failed" ]; then echo "make sim: failed at $(CORNER) $(AT):$$failed" >&2; exit 1; fi
 
-test:
+# every sign-off simulation loads the model through [spice] osdi in signoff/telota.toml
+test: model
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@for config in $(CONFIG_RUNS); do \
@@ -43,6 +44,10 @@ crossings:
 
 opstudy:
 	$(PYTHON) -m telota.opstudy
+
+# about 10 minutes a corner, outside CI
+linearity: model
+	$(PYTHON) -m telota.linearity
 
 pr:
 	signoff sim signoff/telota.toml pr --corner $(CORNER)
@@ -59,5 +64,11 @@ layout-png:
 lvs: layout
 	signoff run signoff/telota_core.toml --only lvs
 
-model datasheet:
+model: build/telota_ota.osdi
+
+build/telota_ota.osdi: model/telota_ota.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
