@@ -71,9 +71,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     out = Path(arguments.out)
+    invocation = " ".join(["python3 -m telota.linearity"] + list(sys.argv[1:] if argv is None else argv))
+    reused = " A model bench run already in the folder was taken as it stood." if arguments.reuse else ""
     lines = ["# Linearity of the model", "",
-             "Written by `make linearity` (telota/linearity.py). At each corner the model bench is run by the "
-             "command given, and the thd deck then runs with the fitted Verilog-A model in place of telota_core. "
+             f"Written by `{invocation}` (telota/linearity.py, which `make linearity` runs). At each corner the "
+             f"model bench is run by the command given.{reused} The thd deck then runs with the fitted Verilog-A "
+             "model in place of telota_core. "
              "The differential input is scaled for each output amplitude, and THD is taken over the last four "
              "periods of 1 kHz as in the thd bench. The pseudo-resistors, Cin, Cf and the bias stay on "
              "transistors.", ""]

@@ -1,0 +1,43 @@
+# Verilog-A model of the OTA core
+
+model/telota_ota.va describes telota_core as a fully differential amplifier with the same ports, so a deck can put it in place of the core inside telota_loop. `make model` compiles it with OpenVAF into build/telota_ota.osdi, which `[spice] osdi` in signoff/telota.toml loads into every sign-off simulation. The model uses continuous-time constructs only, because OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong.
+
+## Equations
+
+The differential input vid = V(ip) - V(in) plus the input-referred noise source drives a dominant pole, and a second stage adds the output pole and a zero:
+
+    Vod(s) = adm (1 + s / (2 pi fz)) / ((1 + s / (2 pi fp1)) (1 + s / (2 pi fp2))) vid(s)
+
+Each output sits at V(vcm) + Vod/2 or V(vcm) - Vod/2, passed through a smooth limit u / (1 + (u/U)^6)^(1/6), in which U is the distance from vcm to vout_max for a rising side and to vout_min for a falling one. The limit has unit slope at vcm and reaches the measured extremes asymptotically. The output common mode therefore follows vcm exactly, and the sense pins sp and sn draw no current.
+
+Each input pin carries cin to vss and sources the gate current ig into its node. The pseudo-resistor block sinks a replica of the input pair's gate current at the same nodes, so a model without ig would shift the input nodes by the whole sink current times the chain resistance. The supply draws idd from vdd to vss, and vbp and vrz are left unloaded as the core's gates leave them.
+
+## Parameters
+
+| Parameter | Unit | Meaning | Fitted from |
+|---|---|---|---|
+| adm | V/V | differential DC gain | AC of the core, 1 Hz to 500 kHz |
+| fp1, fp2 | Hz | dominant and second pole | same fit |
+| fz | Hz | zero, negative in the right half-plane | same fit |
+| cin | F | capacitance of each input pin | input current at 100 kHz |
+| ig | A | gate current out of each input pin | DC current of the servo inductors |
+| vn_white | V/rtHz | white input-referred noise density | .noise, 10 Hz to 20 kHz |
+| f_corner | Hz | flicker corner, S = vn_white^2 (1 + f_corner / f) | same fit |
+| vout_max, vout_min | V | highest and lowest output of either side | open-loop DC sweep of +-0.3 V |
+| idd | A | supply current of the core | operating point |
+
+The second pole and the zero are effective values. The core's nulling resistor puts a zero near 200 kHz, and further poles lie above 1 MHz, where the loop gain of the amplifier is below one. The fit therefore stops at 500 kHz, just above the closed-loop crossover, and the model falls at 20 dB a decade above its second pole, so it stays stable at any feedback factor.
+
+## Model bench
+
+The model bench (`python3 -m telota.model`) runs at each corner on the netlist that the sign-off supplies, with telota_core extracted. It fits the core and its bias alone, loaded as in the amplifier with 1 pF, the 30 fF wire estimate and Cf on each output, with the DC servo of the olgain bench. It then runs the deck of benches/closed.sp twice, once with the transistor core and once with the model, and takes the upper -3 dB frequency of each from its response. Both closed loops come from the same 500 ms transient operating point and the same drift check as the closed bench, and any error line of either run fails the bench.
+
+| Figure | Meaning |
+|---|---|
+| bw_err_pct | \|f_high_model_hz - f_high_transistors_hz\| / f_high_transistors_hz, in % (row model_bw, at most 10) |
+| f_high_transistors_hz, f_high_model_hz | upper -3 dB frequency against the gain at 1 kHz |
+| adm to idd | the fitted parameters above |
+
+The bench exits non-zero when a simulation fails, an operating point is refused, a fit has no pair of real poles or a figure cannot be read. The two closed loops run in parallel, and one corner takes about 8.5 minutes.
+
+`make linearity` (outside CI) runs the model bench at the three corners and then the thd deck with the fitted model at 0.2 to 1.0 Vpp output, and writes doc/linearity.md.
