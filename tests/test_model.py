@@ -162,7 +162,16 @@ def test_log_errors_catch_refusals_and_failed_measures():
     assert model.log_errors("drift_p_mv = 0.1\nNote: Transient op finished successfully\n") == []
 
 
-def test_complex_columns_need_three_per_vector(tmp_path):
+@pytest.mark.parametrize("content", [None, "1 2 3\n2 2 ngspice stopped\n", "# header only\n"])
+def test_garbled_or_missing_table_fails(tmp_path, content):
+    path = tmp_path / "closed.dat"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(ValueError):
+        model.complex_columns(model.read_wrdata(path), 1)
+
+
+def test_complex_columns_need_three_per_vector():
     table = np.column_stack([[1.0, 2.0], [1.0, 1.0], [0.0, 0.0], [1.0, 2.0], [3.0, 3.0]])
     with pytest.raises(ValueError, match="columns"):
         model.complex_columns(table, 2)
