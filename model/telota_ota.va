@@ -38,6 +38,7 @@ module telota_ota(ip, in, op, on, sp, sn, vcm, vbp, vrz, vdd, vss);
 
     analog begin
         // noise in series with the input
+        // The noise node is held by 1 Ohm, so its voltage density equals the current density given here.
         I(noisy) <+ V(noisy);
         I(noisy) <+ white_noise(vn_white * vn_white, "white");
         I(noisy) <+ flicker_noise(vn_white * vn_white * f_corner, 1, "flicker");

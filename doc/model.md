@@ -10,6 +10,8 @@ The differential input vid = V(ip) - V(in) plus the input-referred noise source 
 
 Each output sits at V(vcm) + Vod/2 or V(vcm) - Vod/2, passed through a smooth limit u / (1 + (u/U)^6)^(1/6), in which U is the distance from vcm to vout_max for a rising side and to vout_min for a falling one. The limit has unit slope at vcm and reaches the measured extremes asymptotically. The output common mode therefore follows vcm exactly, and the sense pins sp and sn draw no current.
 
+The model has no slew-rate limit. The core's tail current over Cc gives about 1 V/us, far above the slope of a 1 Vpp output at 20 kHz.
+
 Each input pin carries cin to vss and sources the gate current ig into its node. The pseudo-resistor block sinks a replica of the input pair's gate current at the same nodes, so a model without ig would shift the input nodes by the whole sink current times the chain resistance. The supply draws idd from vdd to vss, and vbp and vrz are left unloaded as the core's gates leave them.
 
 ## Parameters
