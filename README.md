@@ -144,10 +144,11 @@ Other targets:
 | make layout-png | the picture doc/telota_core.png |
 | make lvs | the GDS, then `signoff run signoff/telota_core.toml --only lvs` |
 | make crossings | the shortest benches at the crossings of the supply and temperature ranges, written to doc/crossings.md |
+| make model | the Verilog-A model of the core, model/telota_ota.va, compiled by OpenVAF into build/telota_ota.osdi, which every sign-off simulation loads (`make test` builds it first) |
+| make linearity | THD against output amplitude up to 1 Vpp at the three corners with the model, written to doc/linearity.md (about 10 minutes a corner, outside CI) |
 | make datasheet SOURCE=DIR | doc/datasheet.md and the README's result table from DIR/build/signoff (default the checkout itself); DATASHEET_FLAGS=--without-devices leaves the device table out while doc/devices_tt.csv is not written, and says so |
 | make plots RUNS="DIR ..." | the datasheet's plots in doc/, from the benches' data in the run folders given, searched in order (needs matplotlib, outside CI) |
 
-make model is not built yet (signoff/pending).
 
 ## Planted faults
 
@@ -163,6 +164,6 @@ On patched copies at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and doc/failures.md the design failures met. doc/sizing.md describes the sizing flow and the two Ispec constructions.
+doc/design_review.rst holds the review of the plan and doc/failures.md the design failures met. doc/sizing.md describes the sizing flow and the two Ispec constructions, doc/model.md the Verilog-A model and its bench, and doc/linearity.md the model's THD against amplitude.
 
 doc/datasheet.md is the datasheet, written from the last sign-off runs by `make datasheet`, with the plots of `make plots` beside it.
