@@ -100,4 +100,4 @@ The loop benches and the noise bench now reach their operating point in two step
 
 The planted slip returns the nulling device of the Miller capacitor on op to d1n, the other half's first-stage output, instead of d1p. The differential loop then sees the capacitor as positive feedback across the second stage, and pm_dm falls from 120.6 to 9.6 deg at tt, with the reset-mode margin at -8.4 deg (`signoff sim signoff/telota.toml loop_dm --corner tt` on a patched copy with the layout redrawn). The operating point does not move, because the slip touches only a capacitor path. The fault is caught by pm_dm. Before the loop benches took their operating point from Newton, the ringing loop would have left its transient unsettled and the run without a value.
 
-The model bench does not carry this fault into a figure. Its fit of the faulty core's differential response finds no pair of real left-half-plane poles, because the response peaks near 1 MHz, and the core redrawn with the slip leaves a floating wire piece that ngspice reports as a singular matrix, so the bench stops with no value (`signoff sim signoff/telota.toml model --corner tt` on a patched copy). A second slip, the Miller capacitors' bottom plates moved from the nulling devices to d1p and d1n, left pm_dm at 69.1 deg and so failed no locked row, although the reset-mode margin fell to -8.4 deg. The missing model figure is listed in signoff/pending.
+The model bench does not carry this fault into a figure. The faulty core's differential response is no longer of two-pole form (3513 at DC, 103 at 100 kHz, then flat between 32 and 39 from 300 kHz to 1 MHz), so the fit returns a right-half-plane pole, and the fit deck's operating point meets a singular matrix at two rhigh junctions of the DDA before gmin stepping converges. The bench therefore stops with no value (`signoff sim signoff/telota.toml model --corner tt` on a patched copy). A second slip, the Miller capacitors' bottom plates moved from the nulling devices to d1p and d1n, left pm_dm at 69.1 deg and so failed no locked row, although the reset-mode margin fell to -8.4 deg. The missing model figure is listed in signoff/pending.
