@@ -158,3 +158,43 @@ The first amplifier that met its typical rows was read and probed. Each row give
      - minor
      - make sim runs every bench, reports each and fails at the end, with CORNER, TEMP and VDD as knobs.
      - make sim CORNER=ss TEMP=0.
+
+Model, faults and sizing
+------------------------
+
+These rows came from fitting the Verilog-A model to the extracted core, planting the circuit faults and reproducing cir/ from the sizing targets. Figures are from `signoff sim` runs at tt unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or what is open
+     - Covered by
+   * - M1
+     - The plan puts the output pole above 3 MHz, but the fitted core has a left-half-plane zero near 211 kHz from the nulling resistor and its second pole near 827 kHz, close to the differential crossover.
+     - minor
+     - No change. The zero gives the 120 deg margin, and the model carries both.
+     - model.fz and model.fp2 at every corner (doc/model.md).
+   * - M2
+     - A loop of the wrong sign latches in a transient, so its bench gave no margin and a polarity slip went uncaught.
+     - serious
+     - loop_dm, loop_cm and noise take their operating point from Newton after a held settle, and telota/pm.py counts a positive-feedback loop's phase from -180 deg.
+     - The faults cmfb_polarity (pm_cm -66.5 deg at tt) and miller_node (pm_dm 9.6 deg at tt), tests/test_pm.py.
+   * - M3
+     - The Miller-node slip makes the core's response leave two-pole form, so the model bench gives no figure under it.
+     - minor
+     - Open, listed in signoff/pending (miller_model_figure).
+     - doc/failures.md, Miller-node fault.
+   * - M4
+     - The nulling resistor measures 307 kOhm (3.9/gm5) against the plan's 2.5/gm5, and the vrz bottom diode runs at IC 10 against M5's 8.
+     - minor
+     - Kept, because the reset-mode margin and pm_dm hold. make size lists both departures.
+     - tests/test_size.py.
+   * - M5
+     - THD at 0.8 Vpp is not set by the core. The model in the same loop gives -73.5, -70.2 and -78.0 dB against -73.6, -70.2 and -77.9 dB on transistors (tt, ss, ff), so the pseudo-resistors and capacitors that stay on transistors dominate.
+     - minor
+     - No change needed at 0.8 Vpp. doc/linearity.md records the model's THD up to 1 Vpp.
+     - make linearity.
