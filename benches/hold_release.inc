@@ -22,10 +22,12 @@ if isupply < 2e-6
 end
 
 * newton from the held state, outputs released
+* Under the Miller-node fault at ff, Newton meets a singular matrix on this path, so
+* gmin stepping stands behind it, and the check below refuses a state that moved.
 .include benches/seeds_take.inc
 alterparam rhold = 1e15
 reset
-optran 1 0 0 100n 10u 0
+optran 1 1 0 100n 10u 0
 op
 let vc = v(vcm)
 let shift_p = v(xdut.xp) - v(outn)
