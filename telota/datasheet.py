@@ -16,6 +16,8 @@ from telota.netlist import read_netlist
 AMPLIFIER, CORE = "signoff/telota.toml", "signoff/telota_core.toml"
 DEVICE_COLUMNS = ("device", "block", "w_um", "l_um", "ng", "id_na", "ic", "gmid_acm", "gmid_sim", "error_pct", "note")
 DEVICE_NUMBERS = ("w_um", "l_um", "id_na", "ic", "gmid_acm", "gmid_sim", "error_pct")
+# a device with no DC current has no gm/ID, and its note must say why
+DEVICE_OPTIONAL = ("gmid_acm", "gmid_sim", "error_pct")
 PLOTS = (
     ("closed_gain.png", "Closed-loop differential gain against frequency at tt, ss and ff (closed bench)."),
     ("noise_density.png", "Input-referred noise density against frequency at tt (noise bench)."),
@@ -193,6 +195,8 @@ def read_devices(path):
             raise ValueError(f"{path}: data line {number} has {len(lines[number - 1].split(','))} fields")
         try:
             for column in DEVICE_NUMBERS:
+                if column in DEVICE_OPTIONAL and record[column] == "" and record["note"]:
+                    continue
                 value = float(record[column])
                 if not math.isfinite(value):
                     raise ValueError
@@ -213,7 +217,7 @@ def device_table(rows):
              "| Error (%) | Note |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        numbers = [f"{float(row[column]):.4g}" for column in DEVICE_NUMBERS]
+        numbers = [f"{float(row[column]):.4g}" if row[column] else "none" for column in DEVICE_NUMBERS]
         lines.append(f"| {row['device']} | {row['block']} | {numbers[0]} | {numbers[1]} | {row['ng']} | "
                      + " | ".join(numbers[2:]) + f" | {row['note']} |")
     return "\n".join(lines)

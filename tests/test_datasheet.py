@@ -77,6 +77,18 @@ def test_known_device_table():
     assert "| XM0 | stage1 | 256 | 4 | 32 | 3200 | 1.1 | 21 | 20.2 | 4 | tail, moderate inversion |" in text
 
 
+def test_device_without_current_needs_its_reason(tmp_path):
+    header = ",".join(datasheet.DEVICE_COLUMNS) + "\n"
+    explained = tmp_path / "explained.csv"
+    explained.write_text(header + "XMzp,stage2,0.7,2,1,0.0002,3e-06,,,,no DC current\n")
+    text = datasheet.device_table(datasheet.read_devices(explained))
+    assert "| XMzp | stage2 | 0.7 | 2 | 1 | 0.0002 | 3e-06 | none | none | none | no DC current |" in text
+    bare = tmp_path / "bare.csv"
+    bare.write_text(header + "XMzp,stage2,0.7,2,1,0.0002,3e-06,,,,\n")
+    with pytest.raises(ValueError, match="not a number"):
+        datasheet.read_devices(bare)
+
+
 def test_missing_or_garbled_device_table_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         datasheet.read_devices(tmp_path / "devices_tt.csv")

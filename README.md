@@ -24,7 +24,7 @@ Microwatt fully differential OTAs usually sense their output common mode with re
 The table below is written by `make datasheet` (telota/datasheet.py) from the spec/values.csv and report.json of the last `signoff run` of each configuration, so no figure in it is typed. The same script writes doc/datasheet.md, which adds the key parameters, pins, supply current by block, area, device table and plots. The typical corner is tt (1.2 V, 27 C), the slow one ss (1.08 V, 0 C), the fast one ff (1.32 V, 70 C). The margin is the distance of the worst value from the limit, negative where the row is missed. The Netlist column says what the sign-off simulated: "extracted" is the core alone from its layout, and "telota_core extracted, rest schematic" marks the amplifier's rows, whose pseudo-resistors and bias stay schematic. The Status column is the report's own. A row with an empty cell gave no value there, and every row marked pending stands in signoff/pending with its reason.
 
 <!-- results start -->
-From `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci_check2/build/signoff/telota).
+From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota).
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ From `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci
 | Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 70.91 dB | 71.63 dB | 69.7 dB | +7.7 dB | telota_core extracted, rest schematic | met |
 | Differential loop phase margin, closed-loop amplifier | at least 55 deg | 120.6 deg | 122.3 deg | 117.6 deg | +62.6 deg | telota_core extracted, rest schematic | met |
 | Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 115.1 deg | 118.7 deg | 66.69 deg | +16.7 deg | telota_core extracted, rest schematic | met |
-| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78.26 nV/rtHz | 70.55 nV/rtHz | 96.71 nV/rtHz | +3.29 nV/rtHz | telota_core extracted, rest schematic | met |
+| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78.27 nV/rtHz | 70.56 nV/rtHz | 96.71 nV/rtHz | +3.29 nV/rtHz | telota_core extracted, rest schematic | met |
 | THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -73.64 dB | -70.18 dB | -77.88 dB | +10.2 dB | telota_core extracted, rest schematic | met |
 | Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 12.29 mV (30 samples) |  |  | +2.71 mV | telota_core extracted, rest schematic | met |
 | Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.455 dB | telota_core extracted, rest schematic | met |
@@ -40,20 +40,20 @@ From `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci
 | Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 38.66 Hz | 41.41 Hz | 51.27 Hz | +48.7 Hz | telota_core extracted, rest schematic | met |
 | Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 1.262e+05 Hz | 1.246e+05 Hz | 1.244e+05 Hz | +1.04e+05 Hz | telota_core extracted, rest schematic | met |
 | Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 22.65 us | 26.22 us | 22.4 us | +174 us | telota_core extracted, rest schematic | met |
-| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % |  |  |  |  |  | not measured, pending |
+| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.9786 % | 0.8871 % | 1.003 % | +9 % | telota_core extracted, rest schematic | met |
 | Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 28.09 mV (30 samples) |  |  | -18.1 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
 | Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 6.69 uA |  |  | -0.69 uA | telota_core extracted, rest schematic | missed on the schematic (stretch) |
 | Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -76.67 dB | +10.7 dB | telota_core extracted, rest schematic | met |
 | Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 0.1833 mV | 0.8467 mV | 0.6977 mV | +14.2 mV | telota_core extracted, rest schematic | met |
 
-From `signoff run signoff/telota_core.toml` at commit 80d3916, verdict PASS (/work/ci_check2/build/signoff/telota_core).
+From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota_core).
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 70.91 dB | 71.63 dB | 69.7 dB | +7.7 dB | extracted | met |
 <!-- results end -->
 
-The input node is the open part of the design. Its DC level rests on the balance of the input pair's gate current and a sink of pA, and the operating point that ngspice finds for it agrees with a settled transient at tt and ss but not at ff (doc/design_review.rst, C1 and C2). Noise at ff and the 30-sample common-mode row stand open, and signoff/pending gives their figures.
+The input node is the open part of the design. Its DC level rests on the balance of the input pair's gate current and a sink of pA, and its pA sinks are still thick-oxide sg13_hv_nmos, because three sg13_lv arrangements failed at ss or ff (doc/attempts/lv_sinks.md). Over the 30 mismatch samples at tt the input-node shift reaches -51 mV against a 50 mV budget, which also leaves the untrimmed offset at up to 28 mV against the 10 mV stretch row. Both stand in signoff/pending.
 
 ## Key parameters
 

@@ -4,7 +4,7 @@
 
 telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor on IHP SG13G2. Its input capacitors couple the sensor into the virtual-ground nodes of a two-stage Miller OTA whose output common mode is held by a differential-difference amplifier, and the feedback capacitors set a gain of 10.
 
-This edition is written by `make datasheet` (telota/datasheet.py) from `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci_check2/build/signoff/telota) and from `signoff run signoff/telota_core.toml` at commit 80d3916, verdict PASS (/work/ci_check2/build/signoff/telota_core). The plots are drawn by `make plots` (telota/plots.py), and each names the run that drew it at its foot.
+This edition is written by `make datasheet` (telota/datasheet.py) from `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota) and from `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota_core). The plots are drawn by `make plots` (telota/plots.py), and each names the run that drew it at its foot.
 
 ## Key parameters
 
@@ -26,7 +26,7 @@ Every row of the two configurations is listed with its worst value at each corne
 
 The amplifier's benches simulate telota_core from its extracted layout, with capacitance only, and the pseudo-resistors and bias from their schematics.
 
-From `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci_check2/build/signoff/telota).
+From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota).
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ From `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci
 | Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 70.91 dB | 71.63 dB | 69.7 dB | +7.7 dB | telota_core extracted, rest schematic | met |
 | Differential loop phase margin, closed-loop amplifier | at least 55 deg | 120.6 deg | 122.3 deg | 117.6 deg | +62.6 deg | telota_core extracted, rest schematic | met |
 | Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 115.1 deg | 118.7 deg | 66.69 deg | +16.7 deg | telota_core extracted, rest schematic | met |
-| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78.26 nV/rtHz | 70.55 nV/rtHz | 96.71 nV/rtHz | +3.29 nV/rtHz | telota_core extracted, rest schematic | met |
+| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78.27 nV/rtHz | 70.56 nV/rtHz | 96.71 nV/rtHz | +3.29 nV/rtHz | telota_core extracted, rest schematic | met |
 | THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -73.64 dB | -70.18 dB | -77.88 dB | +10.2 dB | telota_core extracted, rest schematic | met |
 | Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 12.29 mV (30 samples) |  |  | +2.71 mV | telota_core extracted, rest schematic | met |
 | Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.455 dB | telota_core extracted, rest schematic | met |
@@ -42,7 +42,7 @@ From `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci
 | Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 38.66 Hz | 41.41 Hz | 51.27 Hz | +48.7 Hz | telota_core extracted, rest schematic | met |
 | Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 1.262e+05 Hz | 1.246e+05 Hz | 1.244e+05 Hz | +1.04e+05 Hz | telota_core extracted, rest schematic | met |
 | Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 22.65 us | 26.22 us | 22.4 us | +174 us | telota_core extracted, rest schematic | met |
-| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % |  |  |  |  |  | not measured, pending |
+| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.9786 % | 0.8871 % | 1.003 % | +9 % | telota_core extracted, rest schematic | met |
 | Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 28.09 mV (30 samples) |  |  | -18.1 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
 | Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 6.69 uA |  |  | -0.69 uA | telota_core extracted, rest schematic | missed on the schematic (stretch) |
 | Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -76.67 dB | +10.7 dB | telota_core extracted, rest schematic | met |
@@ -50,7 +50,7 @@ From `signoff run signoff/telota.toml` at commit 80d3916, verdict OPEN (/work/ci
 
 The drawn core is judged alone in its own configuration.
 
-From `signoff run signoff/telota_core.toml` at commit 80d3916, verdict PASS (/work/ci_check2/build/signoff/telota_core).
+From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota_core).
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +108,32 @@ telota_core covers 27,189 um2 in the core's run, with 1,205 fF of extracted wiri
 
 ## Devices at tt
 
-The device table is left out of this edition because doc/devices_tt.csv was not written when it was made.
+Sizes, operating points and the ACM estimate of gm/ID against the simulated one, from doc/devices_tt.csv.
+
+| Device | Block | W (um) | L (um) | ng | ID (nA) | IC | gm/ID, ACM (1/V) | gm/ID, simulated (1/V) | Error (%) | Note |
+|---|---|---|---|---|---|---|---|---|---|---|
+| XM0 | telota_stage1 | 256 | 4 | 32 | 3228 | 1.093 | 26.57 | 26.67 | -0.3 |  |
+| XM1p | telota_stage1 | 45 | 1.5 | 5 | 1607 | 1.162 | 26.32 | 26.48 | -0.6 |  |
+| XM1n | telota_stage1 | 45 | 1.5 | 5 | 1607 | 1.162 | 26.32 | 26.48 | -0.6 |  |
+| XM3p | telota_stage1 | 8 | 8 | 8 | 1614 | 8.102 | 16.07 | 15.74 | 2.1 |  |
+| XM3n | telota_stage1 | 8 | 8 | 8 | 1614 | 8.102 | 16.07 | 15.74 | 2.1 |  |
+| XM2p | telota_stage1 | 1 | 10 | 1 | 6.533 | 1.416 | 25.45 | 26.08 | -2.4 |  |
+| XM2n | telota_stage1 | 1 | 10 | 1 | 6.533 | 1.416 | 25.45 | 26.08 | -2.4 |  |
+| XM5p | telota_stage2 | 4 | 8 | 4 | 812.1 | 8.154 | 16.03 | 15.73 | 1.9 |  |
+| XM5n | telota_stage2 | 4 | 8 | 4 | 812.1 | 8.154 | 16.03 | 15.73 | 1.9 |  |
+| XM6p | telota_stage2 | 64 | 4 | 8 | 812.1 | 1.1 | 26.55 | 26.74 | -0.7 |  |
+| XM6n | telota_stage2 | 64 | 4 | 8 | 812.1 | 1.1 | 26.55 | 26.74 | -0.7 |  |
+| XMzp | telota_stage2 | 0.7 | 2 | 1 | 0.0002485 | 3.565e-06 | none | none | none | no DC current (nulling resistor in triode at 307 kOhm), so gm/ID is not defined |
+| XMzn | telota_stage2 | 0.7 | 2 | 1 | 0.0002065 | 2.963e-06 | none | none | none | no DC current (nulling resistor in triode at 307 kOhm), so gm/ID is not defined |
+| XMtsp | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
+| XMtrp | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
+| XMtsn | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
+| XMtrn | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
+| XMsp | telota_cmfb | 80 | 1 | 8 | 403.9 | 0.1095 | 31.67 | 31.14 | 1.7 |  |
+| XMrp | telota_cmfb | 80 | 1 | 8 | 404.4 | 0.1096 | 31.67 | 31.2 | 1.5 |  |
+| XMsn | telota_cmfb | 80 | 1 | 8 | 403.9 | 0.1095 | 31.67 | 31.14 | 1.7 |  |
+| XMrn | telota_cmfb | 80 | 1 | 8 | 404.4 | 0.1096 | 31.67 | 31.2 | 1.5 |  |
+| XMc | telota_cmfb | 4 | 8 | 4 | 807.7 | 8.11 | 16.06 | 15.74 | 2.1 |  |
 
 ## Plots
 
