@@ -1,6 +1,9 @@
+import re
 from pathlib import Path
 
 import numpy as np
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
 def read_wrdata(path, columns=None):
@@ -31,3 +34,16 @@ def read_wrdata(path, columns=None):
     if not rows:
         raise ValueError(f"{path}: no data")
     return np.array(rows)
+
+
+def read_figures(text):
+    """The name = number lines of a run log, as a dict; other lines are skipped."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found

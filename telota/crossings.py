@@ -8,11 +8,12 @@ The results go to doc/crossings.md, which this script writes.
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from telota import read_figures
 
 CONFIG = "signoff/telota.toml"
 BENCHES = ("olgain", "closed", "pr")
@@ -22,22 +23,11 @@ CASES = (
     ("ff, 1.08 V, 70 C", "ff", ["--at", "vdd=1.08", "--at", "temp=70"]),
 )
 PASSIVES = "ff MOS, wcs res and cap"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-
-
 def figures(text):
     """name = number lines of a run log, errors as a list of lines."""
-    found, errors = {}, []
-    for line in text.splitlines():
-        if line.lower().startswith("error"):
-            errors.append(line.strip())
-            continue
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+    lines = text.splitlines()
+    errors = [line.strip() for line in lines if line.lower().startswith("error")]
+    found = read_figures("\n".join(line for line in lines if not line.lower().startswith("error")))
     return found, errors
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from telota import read_wrdata
+from telota import read_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "telota_ota.osdi"
@@ -29,7 +29,6 @@ CIN_AT_HZ = 100e3
 REFERENCE_HZ = 1e3
 
 PARAMETERS = ("adm", "fp1", "fp2", "fz", "cin", "ig", "vn_white", "f_corner", "vout_max", "vout_min", "idd")
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
 class BenchError(Exception):
@@ -168,15 +167,7 @@ def output_swing(sweep):
 # logs
 
 def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return found
+    return read_figures(text)
 
 
 def log_errors(text):
