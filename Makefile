@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CORNER ?= tt
 TEMP ?=
 VDD ?=
@@ -10,9 +11,18 @@ RUNS ?= build/signoff/telota
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
 CONFIGS = $(wildcard signoff/*.toml)
-CONFIG_RUNS = $(filter-out %.limits.toml,$(CONFIGS))
+CONFIG_NAMES = $(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS))))
+CONFIG_TESTS = $(addprefix test-,$(CONFIG_NAMES))
+PYTEST_JOBS ?= 4
 
-.PHONY: ispec size devices sim crossings opstudy pr test signoff layout layout-png lvs model datasheet plots linearity
+GDS = build/gds/telota_core.gds
+OSDI = build/telota_ota.osdi
+CIRCUITS = $(wildcard cir/*.spice)
+
+# wall and cpu time of a stage, children included
+TIMED = TIMEFORMAT="stage $(1): wall %0R s, cpu %0U s user + %0S s system"; time
+
+.PHONY: ispec size devices sim crossings opstudy pr test test-pytest $(CONFIG_TESTS) signoff layout layout-png lvs model datasheet plots linearity
 
 ispec:
 	$(PYTHON) -m telota.ispec $(foreach corner,$(ISPEC_CORNERS),--corner $(corner)) --build $(BUILD)
@@ -28,59 +38,60 @@ $(BUILD)/ispec/%.json:
 
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
-# every bench runs, and the target fails at the end if any of them failed
-sim:
-	@failed=""; \
-	for bench in $(BENCHES); do \
-	  signoff sim signoff/telota.toml $$bench --corner $(CORNER) $(AT) --out build/sim/$$bench || failed="$$failed $$bench"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "make sim: failed at $(CORNER) $(AT):$$failed" >&2; exit 1; fi
+# every bench side by side at one corner; signoff reports each and fails at the end if any run failed
+sim: $(GDS) $(OSDI)
+	signoff sim signoff/telota.toml $(BENCHES) --corner $(CORNER) $(AT) --out build/sim/$(CORNER)
 
-# every sign-off simulation loads the model through [spice] osdi in signoff/telota.toml
-test: model
-	$(PYTHON) -m pytest -q tests
+# pytest and each configuration's sign-off run side by side, each stage timed
+test:
+	@$(MAKE) --no-print-directory -k -j $(words test-pytest $(CONFIG_TESTS)) test-pytest $(CONFIG_TESTS)
+
+test-pytest: $(GDS) $(OSDI)
+	@$(call TIMED,pytest) ( $(PYTHON) -m pytest -q -n $(PYTEST_JOBS) tests 2>&1 | sed -u 's/^/[pytest] /'; exit $${PIPESTATUS[0]} )
+
+$(CONFIG_TESTS): test-%: signoff/%.toml $(GDS) $(OSDI)
 	@mkdir -p build
-	@for config in $(CONFIG_RUNS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || exit 1; \
-	done
+	@$(call TIMED,signoff run $<) ( signoff run $< 2>&1 | tee build/signoff-$*.log | sed -u 's/^/[$*] /'; \
+	  tail -n 1 build/signoff-$*.log | grep -q "^SIGNOFF \(PASS\|OPEN\)" )
 
-crossings:
+crossings: $(GDS) $(OSDI)
 	$(PYTHON) -m telota.crossings
 
-opstudy:
+opstudy: $(GDS) $(OSDI)
 	$(PYTHON) -m telota.opstudy
 
 # about 10 minutes a corner, outside CI
-linearity: model
+linearity: $(OSDI)
 	$(PYTHON) -m telota.linearity
 
-pr:
+pr: $(GDS) $(OSDI)
 	signoff sim signoff/telota.toml pr --corner $(CORNER)
 
-signoff:
+signoff: $(GDS) $(OSDI)
 	signoff run signoff/telota.toml
 
-layout:
+layout: $(GDS)
+
+# the layout script reads every device size from cir/
+$(GDS): layout/telota_core.py $(CIRCUITS)
 	$(KLAYOUT) -r layout/telota_core.py
 
 layout-png:
 	$(KLAYOUT) -rd png=doc/telota_core.png -r layout/telota_core.py
 
-lvs: layout
+lvs: $(GDS)
 	signoff run signoff/telota_core.toml --only lvs
 
 # the datasheet and the README's result table from the last signoff run under $(SOURCE)
-datasheet:
+datasheet: $(GDS) $(OSDI)
 	$(PYTHON) -m telota.datasheet --source $(SOURCE) $(DATASHEET_FLAGS)
 
 # outside CI, with matplotlib; every run folder in $(RUNS) is searched in order for each bench's data
 plots:
 	$(PYTHON) -m telota.plots $(foreach run,$(RUNS),--run $(run))
 
-model: build/telota_ota.osdi
+model: $(OSDI)
 
-build/telota_ota.osdi: model/telota_ota.va
+$(OSDI): model/telota_ota.va
 	@mkdir -p build
 	openvaf $< -o $@

@@ -121,7 +121,7 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C5
      - The common-mode loop crossed over on a shelf at ff (55.9 deg).
      - serious
-     - The DDA's degeneration, tails and cmc diode were chosen for pm_cm and cm_error together: four-unit tails of 0.4 uA, 80u/1u devices, 0.65 MOhm of rhigh and a four-finger cmc diode (doc/failures.md, common-mode error from the DDA).
+     - The DDA's degeneration, tails and cmc diode were chosen for pm_cm and cm_error together: four-unit tails of 0.4 uA, 80u/1u devices, 0.78 MOhm of rhigh at tt and a four-finger cmc diode (doc/failures.md, common-mode error from the DDA).
      - loop_cm.pm_deg at every corner (66.7 deg at ff in the DDA's own run) and mismatch.cm_err_mv over 30 samples.
    * - C6
      - Reset-mode margin of 34.7 deg at ff.

@@ -69,7 +69,7 @@ class Run:
         self.changed = changed_inputs(self.root, self.commit, self.report["inputs"])
 
     def source(self):
-        text = f"`signoff run {self.config}` at commit {self.commit}, verdict {self.report['verdict']} ({self.folder})"
+        text = f"`signoff run {self.config}` at commit {self.commit}, verdict {self.report['verdict']}"
         if self.changed:
             text += f", with {', '.join(self.changed)} changed from the commit"
         return text
@@ -354,6 +354,12 @@ def results_text(run):
     return f"From {run.source()}.\n\n{result_table(run)}"
 
 
+def supply_text(run):
+    """The README's opening supply figure, with the run it comes from."""
+    return (f"{first_value(run, 'supply_current'):.3g} uA at tt (supply bench, "
+            f"`signoff run {run.config}` at commit {run.commit})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telota.datasheet", description=__doc__)
     parser.add_argument("--source", default=".", help="the checkout whose build/signoff holds the runs")
@@ -372,6 +378,7 @@ def main(argv=None):
         block_currents = currents.simulate(amplifier.folder, arguments.work)
         text = document(amplifier, core, block_currents, devices, Path(arguments.out).parent)
         results.write_between_markers(arguments.readme, results_text(amplifier) + "\n\n" + results_text(core))
+        results.write_between_markers(arguments.readme, supply_text(amplifier), "supply")
         Path(arguments.out).write_text(text)
     except (KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -17,7 +17,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
-START, END = "<!-- results start -->", "<!-- results end -->"
+
+
+def markers(name):
+    return f"<!-- {name} start -->", f"<!-- {name} end -->"
+
+
+START, END = markers("results")
 
 
 @dataclass
@@ -145,14 +151,15 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
-def write_between_markers(path, text):
+def write_between_markers(path, text, name="results"):
     path = Path(path)
+    start, end = markers(name)
     document = path.read_text()
-    if document.count(START) != 1 or document.count(END) != 1:
-        raise ValueError(f"{path}: needs one {START} and one {END} line")
-    head, rest = document.split(START)
-    _, tail = rest.split(END)
-    path.write_text(f"{head}{START}\n{text}\n{END}{tail}")
+    if document.count(start) != 1 or document.count(end) != 1:
+        raise ValueError(f"{path}: needs one {start} and one {end} line")
+    head, rest = document.split(start)
+    _, tail = rest.split(end)
+    path.write_text(f"{head}{start}\n{text}\n{end}{tail}")
 
 
 def main(argv=None):
@@ -163,7 +170,7 @@ def main(argv=None):
     try:
         parts = []
         for config, values_path in arguments.run:
-            parts.append(f"From `signoff run {config}` at commit {commit()} ({values_path}).\n\n"
+            parts.append(f"From `signoff run {config}` at commit {commit()}.\n\n"
                          + table(read_rows(config), read_values(values_path),
                                  read_status(Path(values_path).with_name("table.md")), extracted_cells(config)))
         print("\n\n".join(parts))

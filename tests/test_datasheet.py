@@ -174,3 +174,27 @@ def test_missing_plot_fails(tmp_path):
     run = fixture_run()
     with pytest.raises(ValueError, match="make plots"):
         datasheet.document(run, run, ({}, {}, 0.0), None, tmp_path)
+
+
+def supply_run(values):
+    return SimpleNamespace(rows=[results.Row("supply_current", "Supply current", "uA", high=10)],
+                           values=values, config="signoff/telota.toml", commit="abc1234")
+
+
+def test_supply_text_names_its_run():
+    text = datasheet.supply_text(supply_run({"supply_current": {"tt": [(6.69, "schematic")]}}))
+    assert text == "6.69 uA at tt (supply bench, `signoff run signoff/telota.toml` at commit abc1234)"
+
+
+def test_supply_text_without_a_value_fails():
+    with pytest.raises(ValueError, match="no value at tt"):
+        datasheet.supply_text(supply_run({"supply_current": {"ss": [(6.1, "schematic")]}}))
+
+
+def test_named_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("draws\n<!-- supply start -->\nold\n<!-- supply end -->\nfrom 1.2 V\n")
+    results.write_between_markers(readme, "new", "supply")
+    assert readme.read_text() == "draws\n<!-- supply start -->\nnew\n<!-- supply end -->\nfrom 1.2 V\n"
+    with pytest.raises(ValueError, match="results start"):
+        results.write_between_markers(readme, "table")

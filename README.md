@@ -1,6 +1,10 @@
 # telota
 
-telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor chip on IHP SG13G2. It gives a gain of 10 from 100 Hz to 20 kHz and draws about 7 uA from 1.2 V. The input capacitors (2 pF) couple the sensor into the virtual-ground nodes of a two-stage Miller OTA, and the feedback capacitors (200 fF) set the gain. A series MOS pseudo-resistor across each feedback capacitor holds the DC level of the input nodes, and a reset switch shorts it at start-up.
+telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor chip on IHP SG13G2. It gives a gain of 10 from 100 Hz to 20 kHz and draws
+<!-- supply start -->
+6.69 uA at tt (supply bench, `signoff run signoff/telota.toml` at commit 15f327f)
+<!-- supply end -->
+from 1.2 V. The input capacitors (2 pF) couple the sensor into the virtual-ground nodes of a two-stage Miller OTA, and the feedback capacitors (200 fF) set the gain. A series MOS pseudo-resistor across each feedback capacitor holds the DC level of the input nodes, and a reset switch shorts it at start-up.
 
 Microwatt fully differential OTAs usually sense their output common mode with resistors, which either load the output stage or need megaohm parts. telota senses the common mode at transistor gates with a differential-difference amplifier (DDA), so nothing resistive hangs on the outputs. Every device is sized from its inversion coefficient IC = ID/Ispec with the ACM relation gm/ID = 2/(n Ut (sqrt(1+IC)+1)), in which Ispec is a quarter of the drain current where the weak-inversion plateau and the strong-inversion asymptote of a 10 um x 10 um device cross. Sizing takes Ispec and n from a fit of the whole ACM curve, whose asymptotes cross at exactly 4 Ispec, because a tangent drawn on the simulated curve reads 16 % to 22 % lower (doc/sizing.md).
 
@@ -24,7 +28,7 @@ Microwatt fully differential OTAs usually sense their output common mode with re
 The table below is written by `make datasheet` (telota/datasheet.py) from the spec/values.csv and report.json of the last `signoff run` of each configuration, so no figure in it is typed. The same script writes doc/datasheet.md, which adds the key parameters, pins, supply current by block, area, device table and plots. The typical corner is tt (1.2 V, 27 C), the slow one ss (1.08 V, 0 C), the fast one ff (1.32 V, 70 C). The margin is the distance of the worst value from the limit, negative where the row is missed. The Netlist column says what the sign-off simulated: "extracted" is the core alone from its layout, and "telota_core extracted, rest schematic" marks the amplifier's rows, whose pseudo-resistors and bias stay schematic. The Status column is the report's own. A row with an empty cell gave no value there, and every row marked pending stands in signoff/pending with its reason.
 
 <!-- results start -->
-From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota).
+From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +50,7 @@ From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci
 | Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -76.67 dB | +10.7 dB | telota_core extracted, rest schematic | met |
 | Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 0.1833 mV | 0.8467 mV | 0.6977 mV | +14.2 mV | telota_core extracted, rest schematic | met |
 
-From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota_core).
+From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +89,7 @@ The input node is the open part of the design. Its DC level rests on the balance
 | cir/telota_core.spice | stage 1, stage 2 and the DDA wired together |
 | cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.6 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
 | cir/telota_stage2.spice | NMOS common source at 0.8 uA, PMOS loads, 3 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
-| cir/telota_cmfb.spice | two PMOS pairs on split tails of 0.4 uA with 0.65 MOhm rhigh degeneration, sense drains into a four-finger cmc diode, reference drains to vss |
+| cir/telota_cmfb.spice | two PMOS pairs on split tails of 0.4 uA with 0.78 MOhm (tt) rhigh degeneration, sense drains into a four-finger cmc diode, reference drains to vss |
 | cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, pseudo-resistor bias and the gate-current replica |
 | cir/telota_pr.spice | eight back-to-back pseudo-resistor elements with level-shifted gates, the gate-current sink and the reset switch |
 

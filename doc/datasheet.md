@@ -4,7 +4,7 @@
 
 telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor on IHP SG13G2. Its input capacitors couple the sensor into the virtual-ground nodes of a two-stage Miller OTA whose output common mode is held by a differential-difference amplifier, and the feedback capacitors set a gain of 10.
 
-This edition is written by `make datasheet` (telota/datasheet.py) from `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota) and from `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota_core). The plots are drawn by `make plots` (telota/plots.py), and each names the run that drew it at its foot.
+This edition is written by `make datasheet` (telota/datasheet.py) from `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS and from `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS. The plots are drawn by `make plots` (telota/plots.py), and each names the run that drew it at its foot.
 
 ## Key parameters
 
@@ -26,7 +26,7 @@ Every row of the two configurations is listed with its worst value at each corne
 
 The amplifier's benches simulate telota_core from its extracted layout, with capacitance only, and the pseudo-resistors and bias from their schematics.
 
-From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota).
+From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS (/work/ci
 
 The drawn core is judged alone in its own configuration.
 
-From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS (/work/ci_check4/build/signoff/telota_core).
+From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|

@@ -88,7 +88,7 @@ A 400 ms transient operating point with a 10 us step stopped with "timestep too 
 
 ## Common-mode error from the DDA
 
-With 2 MOhm of degeneration the worst of 30 settled samples was 20.0 mV. A DC sensitivity run, one gate source per device, put the spread at 9.4 mV sigma at tt: the cmc diode (16 um2) 8.4 mV, each stage-1 load 2.1 mV, each DDA tail 1.9 mV, the stage-1 tail 1.0 mV. The error is the current mismatch of those devices times the DDA's linear range I0/Gm, which also sets the common-mode loop gain, so pm_cm at ff bounds it. Larger loads and diode on a 2u/16u unit raised the cmc capacitance four times and cost 33 degrees of pm_cm at ff. A series-stacked diode left 10.5 mV of systematic error. 1.0 to 1.4 MOhm of degeneration left pm_cm at ff between 58 and 85 degrees, and rppd's area capacitance moved the crossover to 1 MHz. The DDA now runs four-unit tails (0.4 uA each), 80u/1u devices at the same density, 0.65 MOhm of rhigh and a four-finger cmc diode, which gave 12.3 mV worst of 30 settled samples and 66.7 degrees at ff on the extracted core, for 0.8 uA more supply current.
+With 2 MOhm of degeneration the worst of 30 settled samples was 20.0 mV. A DC sensitivity run, one gate source per device, put the spread at 9.4 mV sigma at tt: the cmc diode (16 um2) 8.4 mV, each stage-1 load 2.1 mV, each DDA tail 1.9 mV, the stage-1 tail 1.0 mV. The error is the current mismatch of those devices times the DDA's linear range I0/Gm, which also sets the common-mode loop gain, so pm_cm at ff bounds it. Larger loads and diode on a 2u/16u unit raised the cmc capacitance four times and cost 33 degrees of pm_cm at ff. A series-stacked diode left 10.5 mV of systematic error. 1.0 to 1.4 MOhm of degeneration left pm_cm at ff between 58 and 85 degrees, and rppd's area capacitance moved the crossover to 1 MHz. The DDA now runs four-unit tails (0.4 uA each), 80u/1u devices at the same density, 0.78 MOhm of rhigh at tt and a four-finger cmc diode, which gave 12.3 mV worst of 30 settled samples and 66.7 degrees at ff on the extracted core, for 0.8 uA more supply current.
 
 ## CMFB polarity fault
 
