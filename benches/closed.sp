@@ -22,9 +22,6 @@ Xdut inp inn outp outn outp outn vcm iref rst vdd vss telota_loop
 XCLp outp vss cap_cmim w=25.77u l=25.77u
 XCLn outn vss cap_cmim w=25.77u l=25.77u
 
-.nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.xp)={vcm} v(xdut.xn)={vcm}
-.include benches/nodeset.inc
-
 .control
 * The input nodes carry pA through gigaohm chains, which Newton and gmin stepping do
 * not resolve, so every operating point of this deck comes from a 500 ms transient.

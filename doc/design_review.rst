@@ -49,7 +49,7 @@ First review
      - Flicker noise of short loads breaks the noise budget.
      - serious
      - Input pair at 99 um2, loads at L = 8 um, noise split by device group.
-     - noise.vn_10k_nv at every corner with each group's share (vn_pair_nv and the rest). The budget is not met at ff (119 nV/rtHz) and is listed in signoff/pending.
+     - noise.vn_10k_nv at every corner with each group's share (vn_pair_nv and the rest). The limit is met at every corner since the fix of C4; the plan's 85 nV/rtHz target is not reached at ff (doc/attempts/noise_10k.md).
    * - R8
      - A bench can measure a dead state and pass.
      - serious
@@ -82,7 +82,7 @@ Second review
      - The mismatch bench read the offset 100 us after release, long before the pseudo-resistors let it develop.
      - serious
      - The mismatch bench reads the DC solution with reset low.
-     - mismatch.vos_mv and mismatch.cm_err_mv. Some samples reach that solution only through the transient fallback (signoff/pending).
+     - mismatch.vos_mv and mismatch.cm_err_mv. Since the fix of C3 every sample is read after a 600 ms settle whose last 50 ms must hold to 0.1 mV, so no sample rests on the transient fallback.
 
 Review of the first circuit
 ---------------------------

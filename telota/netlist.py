@@ -48,8 +48,8 @@ def _logical_lines(text):
     return lines
 
 
-def read_netlist(path):
-    """The subcircuits and top-level instances of a deck and its relative includes."""
+def read_netlist(path, follow=True):
+    """The subcircuits and top-level instances of a deck and, when follow is set, its relative includes."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -65,7 +65,7 @@ def read_netlist(path):
         for line in _logical_lines(current.read_text()):
             fields = line.split()
             keyword = fields[0].lower()
-            if keyword == ".include" and len(fields) > 1:
+            if keyword == ".include" and len(fields) > 1 and follow:
                 target = fields[1].strip("'\"")
                 if not target.startswith("/"):
                     included = current.parent / target
