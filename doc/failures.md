@@ -101,3 +101,7 @@ The loop benches and the noise bench now reach their operating point in two step
 The planted slip returns the nulling device of the Miller capacitor on op to d1n, the other half's first-stage output, instead of d1p. The differential loop then sees the capacitor as positive feedback across the second stage, and pm_dm falls from 120.6 to 9.6 deg at tt, with the reset-mode margin at -8.4 deg (`signoff sim signoff/telota.toml loop_dm --corner tt` on a patched copy with the layout redrawn). In the first sign-off run with the fault, pm_dm read 18.1 deg at ss, but at ff Newton met a singular matrix at a junction of the DDA's rhigh bars, ngspice fell back to its transient op and stopped, and the row got no value there, so the fault did not count as caught. With gmin stepping allowed behind Newton, the ff run lands 2.2 mV of input-node shift from the held state and reads -13.4 deg. The operating point does not move, because the slip touches only a capacitor path. The fault is caught by pm_dm. Before the loop benches took their operating point from Newton, the ringing loop would have left its transient unsettled and the run without a value.
 
 The model bench does not carry this fault into a figure. The faulty core's differential response is no longer of two-pole form (3513 at DC, 103 at 100 kHz, then flat between 32 and 39 from 300 kHz to 1 MHz), so the fit returns a right-half-plane pole, and the fit deck's operating point meets a singular matrix at two rhigh junctions of the DDA before gmin stepping converges. The bench therefore stops with no value (`signoff sim signoff/telota.toml model --corner tt` on a patched copy). A second slip, the Miller capacitors' bottom plates moved from the nulling devices to d1p and d1n, left pm_dm at 69.1 deg and so failed no locked row, although the reset-mode margin fell to -8.4 deg. The missing model figure is listed in signoff/pending.
+
+## A longer step for the transient operating point
+
+The closed bench's 500 ms transient operating point takes about 10 minutes at tt with its 5 us step. With a 50 us step it took 1.4 minutes at tt and landed within 0.2 mV of the same shift (-31.12 against -30.92 mV), but at ss and ff it stopped with "timestep too small" at the start of the transient. A 20 us step stopped the same way, and a 20 us step with the supplies ramped over 2 ms stopped at ss and settled into a dead state at ff (supply current under 2 uA) (`signoff sim signoff/telota.toml closed --corner ss,ff` on copies of the deck). The step stays at 5 us.
