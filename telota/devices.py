@@ -1,9 +1,9 @@
 """gm/ID of every core transistor from the ACM relation at its IC, against the simulated operating point.
 
 The closed bench is run at tt on the schematic through signoff, and its deck is
-then rerun with a control section that settles it the same way (a 500 ms
-transient op) and prints each transistor's operating point. The table goes to
-doc/devices_tt.csv, which this script writes.
+then rerun whole with an operating point at its end, which starts Newton from the
+same held state, and prints each transistor's operating point there. The table
+goes to doc/devices_tt.csv, which this script writes.
 """
 
 import argparse
@@ -25,7 +25,6 @@ CORNER = "tt"
 BLOCK_FILES = {"telota_stage1": "cir/telota_stage1.spice", "telota_stage2": "cir/telota_stage2.spice",
                "telota_cmfb": "cir/telota_cmfb.spice"}
 CORE = "cir/telota_core.spice"
-SETTLE = "optran 0 0 0 5u 500m 0"
 QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "vsb")
 COLUMNS = ("device", "block", "w_um", "l_um", "ng", "id_na", "ic", "gmid_acm", "gmid_sim", "error_pct", "note")
 NOTE_ABOVE_PCT = 10.0
@@ -106,17 +105,15 @@ def place(transistors, deck, root):
 
 
 def operating_deck(deck_text, transistors):
-    """The bench deck with a control section that settles it and prints every transistor's operating point."""
-    start = deck_text.find(".control")
-    if start < 0:
-        raise DeviceTableError("the bench deck has no control section")
-    lines = [".control", SETTLE, "op",
-             "let outp_v = v(outp)", "let outn_v = v(outn)", "let shift_v = v(xdut.xp) - v(outn)",
+    """The bench deck with an operating point at the end of its control section that prints every transistor."""
+    if deck_text.count(".control") != 1 or deck_text.count(".endc") != 1:
+        raise DeviceTableError("the bench deck has no single control section")
+    end = deck_text.find(".endc")
+    lines = ["op", "let outp_v = v(outp)", "let outn_v = v(outn)", "let shift_v = v(xdut.xp) - v(outn)",
              "print outp_v outn_v shift_v"]
     for transistor in transistors:
         lines.extend(f"print {transistor.probe}[{quantity}]" for quantity in QUANTITIES)
-    lines += [".endc", ".end", ""]
-    return deck_text[:start] + "\n".join(lines)
+    return deck_text[:end] + "\n".join(lines) + "\n" + deck_text[end:]
 
 
 def parse_operating_point(log, transistors):
@@ -254,7 +251,7 @@ def main(argv=None):
 
     rows = table_rows(transistors, operating_point, process)
     source = (f"the {BENCH} bench at {CORNER} on the schematic (signoff sim {CONFIG} {BENCH} --corner {CORNER} "
-              f"--schematic), operating point after its 500 ms transient, Ispec and n of the ACM fit")
+              f"--schematic), operating point by Newton from its held 500 ms settle, Ispec and n of the ACM fit")
     write_table(arguments.table, rows, source)
     print(f"written {arguments.table}")
     for row in rows:

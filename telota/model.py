@@ -224,8 +224,8 @@ def closed_body(data_name):
             line = f".include {ROOT / line.split(None, 1)[1]}"
         body.append(line)
     text = "\n".join(body) + "\n"
-    if text.count(".endc") != 1 or "optran" not in text or "meas ac f_high_hz" not in text:
-        raise BenchError("benches/closed.sp no longer has one control section with optran and f_high_hz")
+    if text.count(".endc") != 1 or "hold_release.inc" not in text or "meas ac f_high_hz" not in text:
+        raise BenchError("benches/closed.sp no longer has one control section with the held operating point and f_high_hz")
     return text.replace(".endc", f"wrdata {data_name} v(outp)-v(outn)\n.endc")
 
 

@@ -46,11 +46,10 @@ def test_paths_follow_the_deck(tmp_path):
     assert pair.probe == "@n.xdut.xcore.x1.xm1p.nsg13_lv_pmos"
 
 
-def test_operating_deck_replaces_the_control_section():
+def test_operating_deck_ends_the_control_section_with_the_operating_point():
     deck = devices.operating_deck("title\nR1 a 0 1k\n.control\ntran 1u 1m\n.endc\n.end\n", [transistor()])
-    assert "tran 1u 1m" not in deck
-    assert devices.SETTLE in deck
-    assert "print @n.xdut.xcore.x2.xm5p.nsg13_lv_nmos[gm]" in deck
+    assert deck.index("tran 1u 1m") < deck.index("\nop\n") < deck.index("print @n.xdut.xcore.x2.xm5p.nsg13_lv_nmos[gm]")
+    assert deck.index("[gm]") < deck.index(".endc")
     with pytest.raises(devices.DeviceTableError):
         devices.operating_deck("title\n.end\n", [transistor()])
 

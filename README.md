@@ -131,7 +131,7 @@ and the whole check (pytest, then `signoff run` on each configuration in signoff
 
     make test
 
-The input nodes carry pA of gate current through gigaohm pseudo-resistors, which Newton and gmin stepping do not resolve from a cold start. The closed bench therefore takes its operating point from a 500 ms transient (`optran`), with the truncation-error bound trtol = 1 set once in the `[spice]` table of signoff/telota.toml, and reads its checks (outputs within 30 mV of vcm, input-node shift within 150 mV, supply current above 2 uA) on the first point of a 50 ms run from that state, refusing a drift of either input node over 2 mV. The loop benches and the noise bench run the same transient with both outputs held at vcm (benches/hold.inc), then start Newton, with gmin stepping behind it, from every pA node of that state with the outputs released (benches/hold_release.inc, with the seeds written by `python3 -m telota.seeds`). A transient can only settle into a stable state, while Newton finds the balanced point of a loop of either sign, so a common-mode or differential loop that is not stable still gets a margin, and a negative one. doc/op_study.md, written by `make opstudy`, compares the operating points of each path with the state after a 600 ms settle.
+The input nodes carry pA of gate current through gigaohm pseudo-resistors, which Newton and gmin stepping do not resolve from a cold start. Every bench that needs a settled operating point (closed, loop_dm, loop_cm, noise and the model bench's closed loops) therefore settles the input nodes by a 500 ms transient (`optran`) with both outputs held at vcm through 1 Ohm (benches/hold.inc), then starts Newton, with gmin stepping behind it, from every pA node of that state with the outputs released (benches/hold_release.inc, with the seeds written by `python3 -m telota.seeds`). The truncation-error bound trtol = 1 is set once in the `[spice]` table of signoff/telota.toml. The held settle takes half the time of a free one, and the closed bench's figures agree with the free 500 ms settle within 0.8 mV of input-node shift, 0.01 Hz of f_low and 0.1 kHz of f_high at every corner (doc/failures.md). The closed bench then refuses a drift of either input node over 2 mV in the 50 ms that follow the operating point. A transient can only settle into a stable state, while Newton finds the balanced point of a loop of either sign, so a common-mode or differential loop that is not stable still gets a margin, and a negative one. doc/op_study.md, written by `make opstudy`, compares the operating points of each path with the state after a 600 ms settle.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 

@@ -105,3 +105,7 @@ The model bench does not carry this fault into a figure. The faulty core's diffe
 ## A longer step for the transient operating point
 
 The closed bench's 500 ms transient operating point takes about 10 minutes at tt with its 5 us step. With a 50 us step it took 1.4 minutes at tt and landed within 0.2 mV of the same shift (-31.12 against -30.92 mV), but at ss and ff it stopped with "timestep too small" at the start of the transient. A 20 us step stopped the same way, and a 20 us step with the supplies ramped over 2 ms stopped at ss and settled into a dead state at ff (supply current under 2 uA) (`signoff sim signoff/telota.toml closed --corner ss,ff` on copies of the deck). The step stays at 5 us.
+
+## The closed bench on the held operating point
+
+The closed bench's free 500 ms settle took 10 to 11 minutes a corner, twice the held settle of the loop benches, and the model bench ran it twice more at each corner. The closed bench now reaches its operating point by the loop benches' path (500 ms with the outputs held at vcm, then Newton from every pA node of that state with the outputs released). On the same circuit the held path took 4.5 to 5 minutes a corner and gave, against the free settle, shifts of -30.18, -12.40 and -86.50 mV (free -30.92, -12.1 and -86.4), f_low 38.67, 41.41 and 51.26 Hz (free 38.66, 41.41 and 51.27) and f_high 126.2, 124.6 and 124.4 kHz (free 126.2, 124.6 and 124.4) at tt, ss and ff, with every drift under 0.9 mV in the 50 ms after the operating point (`signoff sim signoff/telota.toml closed --corner tt,ss,ff` on copies of both decks).

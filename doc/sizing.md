@@ -50,7 +50,7 @@ Two devices in cir/ depart from what the targets give at tt, and tests/test_size
 
 ## Device table
 
-`make devices` runs the closed bench at tt on the schematic through `signoff sim`, then reruns its deck with a control section that reaches the same state by the same 500 ms transient op and prints the operating point of every transistor of stage 1, stage 2 and the DDA. The run is refused unless both outputs lie within 30 mV of vcm and the outputs and input-node shift agree with the bench's own within 1 mV. The table goes to doc/devices_tt.csv.
+`make devices` runs the closed bench at tt on the schematic through `signoff sim`, then reruns its deck whole with one more operating point at its end, which Newton reaches from the same held state, and prints the operating point of every transistor of stage 1, stage 2 and the DDA. The run is refused unless both outputs lie within 30 mV of vcm and the outputs and input-node shift agree with the bench's own within 1 mV. The table goes to doc/devices_tt.csv.
 
 | Column | Contents |
 |---|---|
