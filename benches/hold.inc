@@ -5,4 +5,4 @@ Rholdn outn vcm {rhold}
 
 * Newton from the settled state needs more than the default 100 iterations on the pA nodes
 .options itl1=3000
-.include benches/seeds.inc
+.include seeds.inc

@@ -24,7 +24,7 @@ end
 * newton from the held state, outputs released
 * Under the Miller-node fault at ff, Newton meets a singular matrix on this path, so
 * gmin stepping stands behind it, and the check below refuses a state that moved.
-.include benches/seeds_take.inc
+.include seeds_take.inc
 alterparam rhold = 1e15
 reset
 optran 1 1 0 100n 10u 0
