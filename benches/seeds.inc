@@ -5,8 +5,6 @@
 .nodeset v(xdut.xn) = {seed_xdut_xn}
 .param seed_xdut_vpr = {vcm}
 .nodeset v(xdut.vpr) = {seed_xdut_vpr}
-.param seed_xdut_vlk = {vcm}
-.nodeset v(xdut.vlk) = {seed_xdut_vlk}
 .param seed_xdut_xprp_n1 = {vcm}
 .nodeset v(xdut.xprp.n1) = {seed_xdut_xprp_n1}
 .param seed_xdut_xprp_vsource = {vcm}
@@ -19,6 +17,8 @@
 .nodeset v(xdut.xprp.x1.y) = {seed_xdut_xprp_x1_y}
 .param seed_xdut_xprp_x1_z = {vcm}
 .nodeset v(xdut.xprp.x1.z) = {seed_xdut_xprp_x1_z}
+.param seed_xdut_xprp_x1_sink = {vcm}
+.nodeset v(xdut.xprp.x1.sink) = {seed_xdut_xprp_x1_sink}
 .param seed_xdut_xprp_n2 = {vcm}
 .nodeset v(xdut.xprp.n2) = {seed_xdut_xprp_n2}
 .param seed_xdut_xprp_x2_g = {vcm}
@@ -29,6 +29,8 @@
 .nodeset v(xdut.xprp.x2.y) = {seed_xdut_xprp_x2_y}
 .param seed_xdut_xprp_x2_z = {vcm}
 .nodeset v(xdut.xprp.x2.z) = {seed_xdut_xprp_x2_z}
+.param seed_xdut_xprp_x2_sink = {vcm}
+.nodeset v(xdut.xprp.x2.sink) = {seed_xdut_xprp_x2_sink}
 .param seed_xdut_xprp_n3 = {vcm}
 .nodeset v(xdut.xprp.n3) = {seed_xdut_xprp_n3}
 .param seed_xdut_xprp_x3_g = {vcm}
@@ -39,6 +41,8 @@
 .nodeset v(xdut.xprp.x3.y) = {seed_xdut_xprp_x3_y}
 .param seed_xdut_xprp_x3_z = {vcm}
 .nodeset v(xdut.xprp.x3.z) = {seed_xdut_xprp_x3_z}
+.param seed_xdut_xprp_x3_sink = {vcm}
+.nodeset v(xdut.xprp.x3.sink) = {seed_xdut_xprp_x3_sink}
 .param seed_xdut_xprp_n4 = {vcm}
 .nodeset v(xdut.xprp.n4) = {seed_xdut_xprp_n4}
 .param seed_xdut_xprp_x4_g = {vcm}
@@ -49,6 +53,8 @@
 .nodeset v(xdut.xprp.x4.y) = {seed_xdut_xprp_x4_y}
 .param seed_xdut_xprp_x4_z = {vcm}
 .nodeset v(xdut.xprp.x4.z) = {seed_xdut_xprp_x4_z}
+.param seed_xdut_xprp_x4_sink = {vcm}
+.nodeset v(xdut.xprp.x4.sink) = {seed_xdut_xprp_x4_sink}
 .param seed_xdut_xprp_n5 = {vcm}
 .nodeset v(xdut.xprp.n5) = {seed_xdut_xprp_n5}
 .param seed_xdut_xprp_x5_g = {vcm}
@@ -59,6 +65,8 @@
 .nodeset v(xdut.xprp.x5.y) = {seed_xdut_xprp_x5_y}
 .param seed_xdut_xprp_x5_z = {vcm}
 .nodeset v(xdut.xprp.x5.z) = {seed_xdut_xprp_x5_z}
+.param seed_xdut_xprp_x5_sink = {vcm}
+.nodeset v(xdut.xprp.x5.sink) = {seed_xdut_xprp_x5_sink}
 .param seed_xdut_xprp_n6 = {vcm}
 .nodeset v(xdut.xprp.n6) = {seed_xdut_xprp_n6}
 .param seed_xdut_xprp_x6_g = {vcm}
@@ -69,6 +77,8 @@
 .nodeset v(xdut.xprp.x6.y) = {seed_xdut_xprp_x6_y}
 .param seed_xdut_xprp_x6_z = {vcm}
 .nodeset v(xdut.xprp.x6.z) = {seed_xdut_xprp_x6_z}
+.param seed_xdut_xprp_x6_sink = {vcm}
+.nodeset v(xdut.xprp.x6.sink) = {seed_xdut_xprp_x6_sink}
 .param seed_xdut_xprp_n7 = {vcm}
 .nodeset v(xdut.xprp.n7) = {seed_xdut_xprp_n7}
 .param seed_xdut_xprp_x7_g = {vcm}
@@ -79,6 +89,10 @@
 .nodeset v(xdut.xprp.x7.y) = {seed_xdut_xprp_x7_y}
 .param seed_xdut_xprp_x7_z = {vcm}
 .nodeset v(xdut.xprp.x7.z) = {seed_xdut_xprp_x7_z}
+.param seed_xdut_xprp_x7_sink = {vcm}
+.nodeset v(xdut.xprp.x7.sink) = {seed_xdut_xprp_x7_sink}
+.param seed_xdut_xprp_n8 = {vcm}
+.nodeset v(xdut.xprp.n8) = {seed_xdut_xprp_n8}
 .param seed_xdut_xprp_x8_g = {vcm}
 .nodeset v(xdut.xprp.x8.g) = {seed_xdut_xprp_x8_g}
 .param seed_xdut_xprp_x8_m = {vcm}
@@ -87,6 +101,32 @@
 .nodeset v(xdut.xprp.x8.y) = {seed_xdut_xprp_x8_y}
 .param seed_xdut_xprp_x8_z = {vcm}
 .nodeset v(xdut.xprp.x8.z) = {seed_xdut_xprp_x8_z}
+.param seed_xdut_xprp_x8_sink = {vcm}
+.nodeset v(xdut.xprp.x8.sink) = {seed_xdut_xprp_x8_sink}
+.param seed_xdut_xprp_n9 = {vcm}
+.nodeset v(xdut.xprp.n9) = {seed_xdut_xprp_n9}
+.param seed_xdut_xprp_x9_g = {vcm}
+.nodeset v(xdut.xprp.x9.g) = {seed_xdut_xprp_x9_g}
+.param seed_xdut_xprp_x9_m = {vcm}
+.nodeset v(xdut.xprp.x9.m) = {seed_xdut_xprp_x9_m}
+.param seed_xdut_xprp_x9_y = {vcm}
+.nodeset v(xdut.xprp.x9.y) = {seed_xdut_xprp_x9_y}
+.param seed_xdut_xprp_x9_z = {vcm}
+.nodeset v(xdut.xprp.x9.z) = {seed_xdut_xprp_x9_z}
+.param seed_xdut_xprp_x9_sink = {vcm}
+.nodeset v(xdut.xprp.x9.sink) = {seed_xdut_xprp_x9_sink}
+.param seed_xdut_xprp_x10_g = {vcm}
+.nodeset v(xdut.xprp.x10.g) = {seed_xdut_xprp_x10_g}
+.param seed_xdut_xprp_x10_m = {vcm}
+.nodeset v(xdut.xprp.x10.m) = {seed_xdut_xprp_x10_m}
+.param seed_xdut_xprp_x10_y = {vcm}
+.nodeset v(xdut.xprp.x10.y) = {seed_xdut_xprp_x10_y}
+.param seed_xdut_xprp_x10_z = {vcm}
+.nodeset v(xdut.xprp.x10.z) = {seed_xdut_xprp_x10_z}
+.param seed_xdut_xprp_x10_sink = {vcm}
+.nodeset v(xdut.xprp.x10.sink) = {seed_xdut_xprp_x10_sink}
+.param seed_xdut_xprp_sink = {vcm}
+.nodeset v(xdut.xprp.sink) = {seed_xdut_xprp_sink}
 .param seed_xdut_xprp_reset = {vcm}
 .nodeset v(xdut.xprp.reset) = {seed_xdut_xprp_reset}
 .param seed_xdut_xprn_n1 = {vcm}
@@ -101,6 +141,8 @@
 .nodeset v(xdut.xprn.x1.y) = {seed_xdut_xprn_x1_y}
 .param seed_xdut_xprn_x1_z = {vcm}
 .nodeset v(xdut.xprn.x1.z) = {seed_xdut_xprn_x1_z}
+.param seed_xdut_xprn_x1_sink = {vcm}
+.nodeset v(xdut.xprn.x1.sink) = {seed_xdut_xprn_x1_sink}
 .param seed_xdut_xprn_n2 = {vcm}
 .nodeset v(xdut.xprn.n2) = {seed_xdut_xprn_n2}
 .param seed_xdut_xprn_x2_g = {vcm}
@@ -111,6 +153,8 @@
 .nodeset v(xdut.xprn.x2.y) = {seed_xdut_xprn_x2_y}
 .param seed_xdut_xprn_x2_z = {vcm}
 .nodeset v(xdut.xprn.x2.z) = {seed_xdut_xprn_x2_z}
+.param seed_xdut_xprn_x2_sink = {vcm}
+.nodeset v(xdut.xprn.x2.sink) = {seed_xdut_xprn_x2_sink}
 .param seed_xdut_xprn_n3 = {vcm}
 .nodeset v(xdut.xprn.n3) = {seed_xdut_xprn_n3}
 .param seed_xdut_xprn_x3_g = {vcm}
@@ -121,6 +165,8 @@
 .nodeset v(xdut.xprn.x3.y) = {seed_xdut_xprn_x3_y}
 .param seed_xdut_xprn_x3_z = {vcm}
 .nodeset v(xdut.xprn.x3.z) = {seed_xdut_xprn_x3_z}
+.param seed_xdut_xprn_x3_sink = {vcm}
+.nodeset v(xdut.xprn.x3.sink) = {seed_xdut_xprn_x3_sink}
 .param seed_xdut_xprn_n4 = {vcm}
 .nodeset v(xdut.xprn.n4) = {seed_xdut_xprn_n4}
 .param seed_xdut_xprn_x4_g = {vcm}
@@ -131,6 +177,8 @@
 .nodeset v(xdut.xprn.x4.y) = {seed_xdut_xprn_x4_y}
 .param seed_xdut_xprn_x4_z = {vcm}
 .nodeset v(xdut.xprn.x4.z) = {seed_xdut_xprn_x4_z}
+.param seed_xdut_xprn_x4_sink = {vcm}
+.nodeset v(xdut.xprn.x4.sink) = {seed_xdut_xprn_x4_sink}
 .param seed_xdut_xprn_n5 = {vcm}
 .nodeset v(xdut.xprn.n5) = {seed_xdut_xprn_n5}
 .param seed_xdut_xprn_x5_g = {vcm}
@@ -141,6 +189,8 @@
 .nodeset v(xdut.xprn.x5.y) = {seed_xdut_xprn_x5_y}
 .param seed_xdut_xprn_x5_z = {vcm}
 .nodeset v(xdut.xprn.x5.z) = {seed_xdut_xprn_x5_z}
+.param seed_xdut_xprn_x5_sink = {vcm}
+.nodeset v(xdut.xprn.x5.sink) = {seed_xdut_xprn_x5_sink}
 .param seed_xdut_xprn_n6 = {vcm}
 .nodeset v(xdut.xprn.n6) = {seed_xdut_xprn_n6}
 .param seed_xdut_xprn_x6_g = {vcm}
@@ -151,6 +201,8 @@
 .nodeset v(xdut.xprn.x6.y) = {seed_xdut_xprn_x6_y}
 .param seed_xdut_xprn_x6_z = {vcm}
 .nodeset v(xdut.xprn.x6.z) = {seed_xdut_xprn_x6_z}
+.param seed_xdut_xprn_x6_sink = {vcm}
+.nodeset v(xdut.xprn.x6.sink) = {seed_xdut_xprn_x6_sink}
 .param seed_xdut_xprn_n7 = {vcm}
 .nodeset v(xdut.xprn.n7) = {seed_xdut_xprn_n7}
 .param seed_xdut_xprn_x7_g = {vcm}
@@ -161,6 +213,10 @@
 .nodeset v(xdut.xprn.x7.y) = {seed_xdut_xprn_x7_y}
 .param seed_xdut_xprn_x7_z = {vcm}
 .nodeset v(xdut.xprn.x7.z) = {seed_xdut_xprn_x7_z}
+.param seed_xdut_xprn_x7_sink = {vcm}
+.nodeset v(xdut.xprn.x7.sink) = {seed_xdut_xprn_x7_sink}
+.param seed_xdut_xprn_n8 = {vcm}
+.nodeset v(xdut.xprn.n8) = {seed_xdut_xprn_n8}
 .param seed_xdut_xprn_x8_g = {vcm}
 .nodeset v(xdut.xprn.x8.g) = {seed_xdut_xprn_x8_g}
 .param seed_xdut_xprn_x8_m = {vcm}
@@ -169,6 +225,32 @@
 .nodeset v(xdut.xprn.x8.y) = {seed_xdut_xprn_x8_y}
 .param seed_xdut_xprn_x8_z = {vcm}
 .nodeset v(xdut.xprn.x8.z) = {seed_xdut_xprn_x8_z}
+.param seed_xdut_xprn_x8_sink = {vcm}
+.nodeset v(xdut.xprn.x8.sink) = {seed_xdut_xprn_x8_sink}
+.param seed_xdut_xprn_n9 = {vcm}
+.nodeset v(xdut.xprn.n9) = {seed_xdut_xprn_n9}
+.param seed_xdut_xprn_x9_g = {vcm}
+.nodeset v(xdut.xprn.x9.g) = {seed_xdut_xprn_x9_g}
+.param seed_xdut_xprn_x9_m = {vcm}
+.nodeset v(xdut.xprn.x9.m) = {seed_xdut_xprn_x9_m}
+.param seed_xdut_xprn_x9_y = {vcm}
+.nodeset v(xdut.xprn.x9.y) = {seed_xdut_xprn_x9_y}
+.param seed_xdut_xprn_x9_z = {vcm}
+.nodeset v(xdut.xprn.x9.z) = {seed_xdut_xprn_x9_z}
+.param seed_xdut_xprn_x9_sink = {vcm}
+.nodeset v(xdut.xprn.x9.sink) = {seed_xdut_xprn_x9_sink}
+.param seed_xdut_xprn_x10_g = {vcm}
+.nodeset v(xdut.xprn.x10.g) = {seed_xdut_xprn_x10_g}
+.param seed_xdut_xprn_x10_m = {vcm}
+.nodeset v(xdut.xprn.x10.m) = {seed_xdut_xprn_x10_m}
+.param seed_xdut_xprn_x10_y = {vcm}
+.nodeset v(xdut.xprn.x10.y) = {seed_xdut_xprn_x10_y}
+.param seed_xdut_xprn_x10_z = {vcm}
+.nodeset v(xdut.xprn.x10.z) = {seed_xdut_xprn_x10_z}
+.param seed_xdut_xprn_x10_sink = {vcm}
+.nodeset v(xdut.xprn.x10.sink) = {seed_xdut_xprn_x10_sink}
+.param seed_xdut_xprn_sink = {vcm}
+.nodeset v(xdut.xprn.sink) = {seed_xdut_xprn_sink}
 .param seed_xdut_xprn_reset = {vcm}
 .nodeset v(xdut.xprn.reset) = {seed_xdut_xprn_reset}
 .param seed_xdut_xbias_refbottom = {vcm}
@@ -185,22 +267,8 @@
 .nodeset v(xdut.xbias.pr3) = {seed_xdut_xbias_pr3}
 .param seed_xdut_xbias_pr4 = {vcm}
 .nodeset v(xdut.xbias.pr4) = {seed_xdut_xbias_pr4}
-.param seed_xdut_xbias_lk4 = {vcm}
-.nodeset v(xdut.xbias.lk4) = {seed_xdut_xbias_lk4}
-.param seed_xdut_xbias_lk5 = {vcm}
-.nodeset v(xdut.xbias.lk5) = {seed_xdut_xbias_lk5}
-.param seed_xdut_xbias_lk6 = {vcm}
-.nodeset v(xdut.xbias.lk6) = {seed_xdut_xbias_lk6}
-.param seed_xdut_xbias_lk7 = {vcm}
-.nodeset v(xdut.xbias.lk7) = {seed_xdut_xbias_lk7}
-.param seed_xdut_xbias_lksource = {vcm}
-.nodeset v(xdut.xbias.lksource) = {seed_xdut_xbias_lksource}
-.param seed_xdut_xbias_lk1 = {vcm}
-.nodeset v(xdut.xbias.lk1) = {seed_xdut_xbias_lk1}
-.param seed_xdut_xbias_lk2 = {vcm}
-.nodeset v(xdut.xbias.lk2) = {seed_xdut_xbias_lk2}
-.param seed_xdut_xbias_lk3 = {vcm}
-.nodeset v(xdut.xbias.lk3) = {seed_xdut_xbias_lk3}
+.param seed_xdut_xbias_prstack = {vcm}
+.nodeset v(xdut.xbias.prstack) = {seed_xdut_xbias_prstack}
 .param seed_outp = {vcm}
 .nodeset v(outp) = {seed_outp}
 .param seed_outn = {vcm}

@@ -6,8 +6,6 @@ let seed_xdut_xn = v(xdut.xn)[last]
 alterparam seed_xdut_xn = $&seed_xdut_xn
 let seed_xdut_vpr = v(xdut.vpr)[last]
 alterparam seed_xdut_vpr = $&seed_xdut_vpr
-let seed_xdut_vlk = v(xdut.vlk)[last]
-alterparam seed_xdut_vlk = $&seed_xdut_vlk
 let seed_xdut_xprp_n1 = v(xdut.xprp.n1)[last]
 alterparam seed_xdut_xprp_n1 = $&seed_xdut_xprp_n1
 let seed_xdut_xprp_vsource = v(xdut.xprp.vsource)[last]
@@ -20,6 +18,8 @@ let seed_xdut_xprp_x1_y = v(xdut.xprp.x1.y)[last]
 alterparam seed_xdut_xprp_x1_y = $&seed_xdut_xprp_x1_y
 let seed_xdut_xprp_x1_z = v(xdut.xprp.x1.z)[last]
 alterparam seed_xdut_xprp_x1_z = $&seed_xdut_xprp_x1_z
+let seed_xdut_xprp_x1_sink = v(xdut.xprp.x1.sink)[last]
+alterparam seed_xdut_xprp_x1_sink = $&seed_xdut_xprp_x1_sink
 let seed_xdut_xprp_n2 = v(xdut.xprp.n2)[last]
 alterparam seed_xdut_xprp_n2 = $&seed_xdut_xprp_n2
 let seed_xdut_xprp_x2_g = v(xdut.xprp.x2.g)[last]
@@ -30,6 +30,8 @@ let seed_xdut_xprp_x2_y = v(xdut.xprp.x2.y)[last]
 alterparam seed_xdut_xprp_x2_y = $&seed_xdut_xprp_x2_y
 let seed_xdut_xprp_x2_z = v(xdut.xprp.x2.z)[last]
 alterparam seed_xdut_xprp_x2_z = $&seed_xdut_xprp_x2_z
+let seed_xdut_xprp_x2_sink = v(xdut.xprp.x2.sink)[last]
+alterparam seed_xdut_xprp_x2_sink = $&seed_xdut_xprp_x2_sink
 let seed_xdut_xprp_n3 = v(xdut.xprp.n3)[last]
 alterparam seed_xdut_xprp_n3 = $&seed_xdut_xprp_n3
 let seed_xdut_xprp_x3_g = v(xdut.xprp.x3.g)[last]
@@ -40,6 +42,8 @@ let seed_xdut_xprp_x3_y = v(xdut.xprp.x3.y)[last]
 alterparam seed_xdut_xprp_x3_y = $&seed_xdut_xprp_x3_y
 let seed_xdut_xprp_x3_z = v(xdut.xprp.x3.z)[last]
 alterparam seed_xdut_xprp_x3_z = $&seed_xdut_xprp_x3_z
+let seed_xdut_xprp_x3_sink = v(xdut.xprp.x3.sink)[last]
+alterparam seed_xdut_xprp_x3_sink = $&seed_xdut_xprp_x3_sink
 let seed_xdut_xprp_n4 = v(xdut.xprp.n4)[last]
 alterparam seed_xdut_xprp_n4 = $&seed_xdut_xprp_n4
 let seed_xdut_xprp_x4_g = v(xdut.xprp.x4.g)[last]
@@ -50,6 +54,8 @@ let seed_xdut_xprp_x4_y = v(xdut.xprp.x4.y)[last]
 alterparam seed_xdut_xprp_x4_y = $&seed_xdut_xprp_x4_y
 let seed_xdut_xprp_x4_z = v(xdut.xprp.x4.z)[last]
 alterparam seed_xdut_xprp_x4_z = $&seed_xdut_xprp_x4_z
+let seed_xdut_xprp_x4_sink = v(xdut.xprp.x4.sink)[last]
+alterparam seed_xdut_xprp_x4_sink = $&seed_xdut_xprp_x4_sink
 let seed_xdut_xprp_n5 = v(xdut.xprp.n5)[last]
 alterparam seed_xdut_xprp_n5 = $&seed_xdut_xprp_n5
 let seed_xdut_xprp_x5_g = v(xdut.xprp.x5.g)[last]
@@ -60,6 +66,8 @@ let seed_xdut_xprp_x5_y = v(xdut.xprp.x5.y)[last]
 alterparam seed_xdut_xprp_x5_y = $&seed_xdut_xprp_x5_y
 let seed_xdut_xprp_x5_z = v(xdut.xprp.x5.z)[last]
 alterparam seed_xdut_xprp_x5_z = $&seed_xdut_xprp_x5_z
+let seed_xdut_xprp_x5_sink = v(xdut.xprp.x5.sink)[last]
+alterparam seed_xdut_xprp_x5_sink = $&seed_xdut_xprp_x5_sink
 let seed_xdut_xprp_n6 = v(xdut.xprp.n6)[last]
 alterparam seed_xdut_xprp_n6 = $&seed_xdut_xprp_n6
 let seed_xdut_xprp_x6_g = v(xdut.xprp.x6.g)[last]
@@ -70,6 +78,8 @@ let seed_xdut_xprp_x6_y = v(xdut.xprp.x6.y)[last]
 alterparam seed_xdut_xprp_x6_y = $&seed_xdut_xprp_x6_y
 let seed_xdut_xprp_x6_z = v(xdut.xprp.x6.z)[last]
 alterparam seed_xdut_xprp_x6_z = $&seed_xdut_xprp_x6_z
+let seed_xdut_xprp_x6_sink = v(xdut.xprp.x6.sink)[last]
+alterparam seed_xdut_xprp_x6_sink = $&seed_xdut_xprp_x6_sink
 let seed_xdut_xprp_n7 = v(xdut.xprp.n7)[last]
 alterparam seed_xdut_xprp_n7 = $&seed_xdut_xprp_n7
 let seed_xdut_xprp_x7_g = v(xdut.xprp.x7.g)[last]
@@ -80,6 +90,10 @@ let seed_xdut_xprp_x7_y = v(xdut.xprp.x7.y)[last]
 alterparam seed_xdut_xprp_x7_y = $&seed_xdut_xprp_x7_y
 let seed_xdut_xprp_x7_z = v(xdut.xprp.x7.z)[last]
 alterparam seed_xdut_xprp_x7_z = $&seed_xdut_xprp_x7_z
+let seed_xdut_xprp_x7_sink = v(xdut.xprp.x7.sink)[last]
+alterparam seed_xdut_xprp_x7_sink = $&seed_xdut_xprp_x7_sink
+let seed_xdut_xprp_n8 = v(xdut.xprp.n8)[last]
+alterparam seed_xdut_xprp_n8 = $&seed_xdut_xprp_n8
 let seed_xdut_xprp_x8_g = v(xdut.xprp.x8.g)[last]
 alterparam seed_xdut_xprp_x8_g = $&seed_xdut_xprp_x8_g
 let seed_xdut_xprp_x8_m = v(xdut.xprp.x8.m)[last]
@@ -88,6 +102,32 @@ let seed_xdut_xprp_x8_y = v(xdut.xprp.x8.y)[last]
 alterparam seed_xdut_xprp_x8_y = $&seed_xdut_xprp_x8_y
 let seed_xdut_xprp_x8_z = v(xdut.xprp.x8.z)[last]
 alterparam seed_xdut_xprp_x8_z = $&seed_xdut_xprp_x8_z
+let seed_xdut_xprp_x8_sink = v(xdut.xprp.x8.sink)[last]
+alterparam seed_xdut_xprp_x8_sink = $&seed_xdut_xprp_x8_sink
+let seed_xdut_xprp_n9 = v(xdut.xprp.n9)[last]
+alterparam seed_xdut_xprp_n9 = $&seed_xdut_xprp_n9
+let seed_xdut_xprp_x9_g = v(xdut.xprp.x9.g)[last]
+alterparam seed_xdut_xprp_x9_g = $&seed_xdut_xprp_x9_g
+let seed_xdut_xprp_x9_m = v(xdut.xprp.x9.m)[last]
+alterparam seed_xdut_xprp_x9_m = $&seed_xdut_xprp_x9_m
+let seed_xdut_xprp_x9_y = v(xdut.xprp.x9.y)[last]
+alterparam seed_xdut_xprp_x9_y = $&seed_xdut_xprp_x9_y
+let seed_xdut_xprp_x9_z = v(xdut.xprp.x9.z)[last]
+alterparam seed_xdut_xprp_x9_z = $&seed_xdut_xprp_x9_z
+let seed_xdut_xprp_x9_sink = v(xdut.xprp.x9.sink)[last]
+alterparam seed_xdut_xprp_x9_sink = $&seed_xdut_xprp_x9_sink
+let seed_xdut_xprp_x10_g = v(xdut.xprp.x10.g)[last]
+alterparam seed_xdut_xprp_x10_g = $&seed_xdut_xprp_x10_g
+let seed_xdut_xprp_x10_m = v(xdut.xprp.x10.m)[last]
+alterparam seed_xdut_xprp_x10_m = $&seed_xdut_xprp_x10_m
+let seed_xdut_xprp_x10_y = v(xdut.xprp.x10.y)[last]
+alterparam seed_xdut_xprp_x10_y = $&seed_xdut_xprp_x10_y
+let seed_xdut_xprp_x10_z = v(xdut.xprp.x10.z)[last]
+alterparam seed_xdut_xprp_x10_z = $&seed_xdut_xprp_x10_z
+let seed_xdut_xprp_x10_sink = v(xdut.xprp.x10.sink)[last]
+alterparam seed_xdut_xprp_x10_sink = $&seed_xdut_xprp_x10_sink
+let seed_xdut_xprp_sink = v(xdut.xprp.sink)[last]
+alterparam seed_xdut_xprp_sink = $&seed_xdut_xprp_sink
 let seed_xdut_xprp_reset = v(xdut.xprp.reset)[last]
 alterparam seed_xdut_xprp_reset = $&seed_xdut_xprp_reset
 let seed_xdut_xprn_n1 = v(xdut.xprn.n1)[last]
@@ -102,6 +142,8 @@ let seed_xdut_xprn_x1_y = v(xdut.xprn.x1.y)[last]
 alterparam seed_xdut_xprn_x1_y = $&seed_xdut_xprn_x1_y
 let seed_xdut_xprn_x1_z = v(xdut.xprn.x1.z)[last]
 alterparam seed_xdut_xprn_x1_z = $&seed_xdut_xprn_x1_z
+let seed_xdut_xprn_x1_sink = v(xdut.xprn.x1.sink)[last]
+alterparam seed_xdut_xprn_x1_sink = $&seed_xdut_xprn_x1_sink
 let seed_xdut_xprn_n2 = v(xdut.xprn.n2)[last]
 alterparam seed_xdut_xprn_n2 = $&seed_xdut_xprn_n2
 let seed_xdut_xprn_x2_g = v(xdut.xprn.x2.g)[last]
@@ -112,6 +154,8 @@ let seed_xdut_xprn_x2_y = v(xdut.xprn.x2.y)[last]
 alterparam seed_xdut_xprn_x2_y = $&seed_xdut_xprn_x2_y
 let seed_xdut_xprn_x2_z = v(xdut.xprn.x2.z)[last]
 alterparam seed_xdut_xprn_x2_z = $&seed_xdut_xprn_x2_z
+let seed_xdut_xprn_x2_sink = v(xdut.xprn.x2.sink)[last]
+alterparam seed_xdut_xprn_x2_sink = $&seed_xdut_xprn_x2_sink
 let seed_xdut_xprn_n3 = v(xdut.xprn.n3)[last]
 alterparam seed_xdut_xprn_n3 = $&seed_xdut_xprn_n3
 let seed_xdut_xprn_x3_g = v(xdut.xprn.x3.g)[last]
@@ -122,6 +166,8 @@ let seed_xdut_xprn_x3_y = v(xdut.xprn.x3.y)[last]
 alterparam seed_xdut_xprn_x3_y = $&seed_xdut_xprn_x3_y
 let seed_xdut_xprn_x3_z = v(xdut.xprn.x3.z)[last]
 alterparam seed_xdut_xprn_x3_z = $&seed_xdut_xprn_x3_z
+let seed_xdut_xprn_x3_sink = v(xdut.xprn.x3.sink)[last]
+alterparam seed_xdut_xprn_x3_sink = $&seed_xdut_xprn_x3_sink
 let seed_xdut_xprn_n4 = v(xdut.xprn.n4)[last]
 alterparam seed_xdut_xprn_n4 = $&seed_xdut_xprn_n4
 let seed_xdut_xprn_x4_g = v(xdut.xprn.x4.g)[last]
@@ -132,6 +178,8 @@ let seed_xdut_xprn_x4_y = v(xdut.xprn.x4.y)[last]
 alterparam seed_xdut_xprn_x4_y = $&seed_xdut_xprn_x4_y
 let seed_xdut_xprn_x4_z = v(xdut.xprn.x4.z)[last]
 alterparam seed_xdut_xprn_x4_z = $&seed_xdut_xprn_x4_z
+let seed_xdut_xprn_x4_sink = v(xdut.xprn.x4.sink)[last]
+alterparam seed_xdut_xprn_x4_sink = $&seed_xdut_xprn_x4_sink
 let seed_xdut_xprn_n5 = v(xdut.xprn.n5)[last]
 alterparam seed_xdut_xprn_n5 = $&seed_xdut_xprn_n5
 let seed_xdut_xprn_x5_g = v(xdut.xprn.x5.g)[last]
@@ -142,6 +190,8 @@ let seed_xdut_xprn_x5_y = v(xdut.xprn.x5.y)[last]
 alterparam seed_xdut_xprn_x5_y = $&seed_xdut_xprn_x5_y
 let seed_xdut_xprn_x5_z = v(xdut.xprn.x5.z)[last]
 alterparam seed_xdut_xprn_x5_z = $&seed_xdut_xprn_x5_z
+let seed_xdut_xprn_x5_sink = v(xdut.xprn.x5.sink)[last]
+alterparam seed_xdut_xprn_x5_sink = $&seed_xdut_xprn_x5_sink
 let seed_xdut_xprn_n6 = v(xdut.xprn.n6)[last]
 alterparam seed_xdut_xprn_n6 = $&seed_xdut_xprn_n6
 let seed_xdut_xprn_x6_g = v(xdut.xprn.x6.g)[last]
@@ -152,6 +202,8 @@ let seed_xdut_xprn_x6_y = v(xdut.xprn.x6.y)[last]
 alterparam seed_xdut_xprn_x6_y = $&seed_xdut_xprn_x6_y
 let seed_xdut_xprn_x6_z = v(xdut.xprn.x6.z)[last]
 alterparam seed_xdut_xprn_x6_z = $&seed_xdut_xprn_x6_z
+let seed_xdut_xprn_x6_sink = v(xdut.xprn.x6.sink)[last]
+alterparam seed_xdut_xprn_x6_sink = $&seed_xdut_xprn_x6_sink
 let seed_xdut_xprn_n7 = v(xdut.xprn.n7)[last]
 alterparam seed_xdut_xprn_n7 = $&seed_xdut_xprn_n7
 let seed_xdut_xprn_x7_g = v(xdut.xprn.x7.g)[last]
@@ -162,6 +214,10 @@ let seed_xdut_xprn_x7_y = v(xdut.xprn.x7.y)[last]
 alterparam seed_xdut_xprn_x7_y = $&seed_xdut_xprn_x7_y
 let seed_xdut_xprn_x7_z = v(xdut.xprn.x7.z)[last]
 alterparam seed_xdut_xprn_x7_z = $&seed_xdut_xprn_x7_z
+let seed_xdut_xprn_x7_sink = v(xdut.xprn.x7.sink)[last]
+alterparam seed_xdut_xprn_x7_sink = $&seed_xdut_xprn_x7_sink
+let seed_xdut_xprn_n8 = v(xdut.xprn.n8)[last]
+alterparam seed_xdut_xprn_n8 = $&seed_xdut_xprn_n8
 let seed_xdut_xprn_x8_g = v(xdut.xprn.x8.g)[last]
 alterparam seed_xdut_xprn_x8_g = $&seed_xdut_xprn_x8_g
 let seed_xdut_xprn_x8_m = v(xdut.xprn.x8.m)[last]
@@ -170,6 +226,32 @@ let seed_xdut_xprn_x8_y = v(xdut.xprn.x8.y)[last]
 alterparam seed_xdut_xprn_x8_y = $&seed_xdut_xprn_x8_y
 let seed_xdut_xprn_x8_z = v(xdut.xprn.x8.z)[last]
 alterparam seed_xdut_xprn_x8_z = $&seed_xdut_xprn_x8_z
+let seed_xdut_xprn_x8_sink = v(xdut.xprn.x8.sink)[last]
+alterparam seed_xdut_xprn_x8_sink = $&seed_xdut_xprn_x8_sink
+let seed_xdut_xprn_n9 = v(xdut.xprn.n9)[last]
+alterparam seed_xdut_xprn_n9 = $&seed_xdut_xprn_n9
+let seed_xdut_xprn_x9_g = v(xdut.xprn.x9.g)[last]
+alterparam seed_xdut_xprn_x9_g = $&seed_xdut_xprn_x9_g
+let seed_xdut_xprn_x9_m = v(xdut.xprn.x9.m)[last]
+alterparam seed_xdut_xprn_x9_m = $&seed_xdut_xprn_x9_m
+let seed_xdut_xprn_x9_y = v(xdut.xprn.x9.y)[last]
+alterparam seed_xdut_xprn_x9_y = $&seed_xdut_xprn_x9_y
+let seed_xdut_xprn_x9_z = v(xdut.xprn.x9.z)[last]
+alterparam seed_xdut_xprn_x9_z = $&seed_xdut_xprn_x9_z
+let seed_xdut_xprn_x9_sink = v(xdut.xprn.x9.sink)[last]
+alterparam seed_xdut_xprn_x9_sink = $&seed_xdut_xprn_x9_sink
+let seed_xdut_xprn_x10_g = v(xdut.xprn.x10.g)[last]
+alterparam seed_xdut_xprn_x10_g = $&seed_xdut_xprn_x10_g
+let seed_xdut_xprn_x10_m = v(xdut.xprn.x10.m)[last]
+alterparam seed_xdut_xprn_x10_m = $&seed_xdut_xprn_x10_m
+let seed_xdut_xprn_x10_y = v(xdut.xprn.x10.y)[last]
+alterparam seed_xdut_xprn_x10_y = $&seed_xdut_xprn_x10_y
+let seed_xdut_xprn_x10_z = v(xdut.xprn.x10.z)[last]
+alterparam seed_xdut_xprn_x10_z = $&seed_xdut_xprn_x10_z
+let seed_xdut_xprn_x10_sink = v(xdut.xprn.x10.sink)[last]
+alterparam seed_xdut_xprn_x10_sink = $&seed_xdut_xprn_x10_sink
+let seed_xdut_xprn_sink = v(xdut.xprn.sink)[last]
+alterparam seed_xdut_xprn_sink = $&seed_xdut_xprn_sink
 let seed_xdut_xprn_reset = v(xdut.xprn.reset)[last]
 alterparam seed_xdut_xprn_reset = $&seed_xdut_xprn_reset
 let seed_xdut_xbias_refbottom = v(xdut.xbias.refbottom)[last]
@@ -186,22 +268,8 @@ let seed_xdut_xbias_pr3 = v(xdut.xbias.pr3)[last]
 alterparam seed_xdut_xbias_pr3 = $&seed_xdut_xbias_pr3
 let seed_xdut_xbias_pr4 = v(xdut.xbias.pr4)[last]
 alterparam seed_xdut_xbias_pr4 = $&seed_xdut_xbias_pr4
-let seed_xdut_xbias_lk4 = v(xdut.xbias.lk4)[last]
-alterparam seed_xdut_xbias_lk4 = $&seed_xdut_xbias_lk4
-let seed_xdut_xbias_lk5 = v(xdut.xbias.lk5)[last]
-alterparam seed_xdut_xbias_lk5 = $&seed_xdut_xbias_lk5
-let seed_xdut_xbias_lk6 = v(xdut.xbias.lk6)[last]
-alterparam seed_xdut_xbias_lk6 = $&seed_xdut_xbias_lk6
-let seed_xdut_xbias_lk7 = v(xdut.xbias.lk7)[last]
-alterparam seed_xdut_xbias_lk7 = $&seed_xdut_xbias_lk7
-let seed_xdut_xbias_lksource = v(xdut.xbias.lksource)[last]
-alterparam seed_xdut_xbias_lksource = $&seed_xdut_xbias_lksource
-let seed_xdut_xbias_lk1 = v(xdut.xbias.lk1)[last]
-alterparam seed_xdut_xbias_lk1 = $&seed_xdut_xbias_lk1
-let seed_xdut_xbias_lk2 = v(xdut.xbias.lk2)[last]
-alterparam seed_xdut_xbias_lk2 = $&seed_xdut_xbias_lk2
-let seed_xdut_xbias_lk3 = v(xdut.xbias.lk3)[last]
-alterparam seed_xdut_xbias_lk3 = $&seed_xdut_xbias_lk3
+let seed_xdut_xbias_prstack = v(xdut.xbias.prstack)[last]
+alterparam seed_xdut_xbias_prstack = $&seed_xdut_xbias_prstack
 let seed_outp = v(outp)[last]
 alterparam seed_outp = $&seed_outp
 let seed_outn = v(outn)[last]

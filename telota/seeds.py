@@ -17,7 +17,7 @@ TOP = "telota_loop"
 # the input nodes and their chains, the bias replicas and the outputs; the core's
 # nodes are left out, because extraction renames them
 SEEDED = ("telota_pr", "telota_bias")
-LOOP_NODES = ("xp", "xn", "vpr", "vlk")
+LOOP_NODES = ("xp", "xn", "vpr")
 DECK_NODES = ("outp", "outn")
 
 

@@ -209,42 +209,32 @@ BIAS = [
     for name, nodes in (("XM7", "pr1 vbp vdd vdd"), ("XM19", "pr2 vbp pr1 vdd"), ("XM20", "pr3 vbp pr2 vdd"),
                         ("XM21", "pr4 vbp pr3 vdd"), ("XM8", "vpr vbp pr4 vdd"))
 ] + [
-    fixed("XM9", "vpr vpr vss vss", "sg13_hv_nmos", 8.0, 10.0,
-          "eight units of the element sink, thick oxide", ng=8),
-] + [
-    fixed(name, nodes, "sg13_lv_pmos", 1.2, 4.0,
-          "vlk line, 5 x 4 um stack of the 1.2 um finger, a 1/28 copy of vbp at 3.6 nA", current=3.6e-9,
-          segments=5)
-    for name, nodes in (("XM10", "lk4 vbp vdd vdd"), ("XM22", "lk5 vbp lk4 vdd"), ("XM23", "lk6 vbp lk5 vdd"),
-                        ("XM24", "lk7 vbp lk6 vdd"), ("XM11", "lksource vbp lk7 vdd"))
-] + [
-    fixed(name, nodes, "sg13_lv_pmos", 2.5, 10.0,
-          "gate-current replica, 4 x 10 um stack with 100 um2 of gate", current=3.6e-9, segments=4)
-    for name, nodes in (("XM12", "lk1 vlk lksource lksource"), ("XM13", "lk2 vlk lk1 lksource"),
-                        ("XM14", "lk3 vlk lk2 lksource"), ("XM15", "vss vlk lk3 lksource"))
-] + [
-    fixed("XM16", "vlk vlk vss vss", "sg13_hv_nmos", 5.0, 10.0,
-          "replica sink diode, five units against five in each sink, thick oxide for pA", ng=5),
+    fixed("XM9", "vpr vpr prstack vss", "sg13_lv_nmos", 0.9, 40.0,
+          "three element sinks as one diode, upper half", ng=3, current=3.1e-9, segments=2),
+    fixed("XM10", "prstack vpr vss vss", "sg13_lv_nmos", 0.9, 40.0, "lower half", ng=3, current=3.1e-9,
+          segments=2),
 ]
 
 PR_ELEMENT = [
     fixed("XM1", "l g m m", "sg13_lv_pmos", 0.3, 1.1,
           "element half, 0.33 um2 of gate on m, loop width 0.3 um"),
     fixed("XM2", "r g m m", "sg13_lv_pmos", 0.3, 1.1, "same as XM1"),
-    by_ic("XM3", "vss m y y", "pmos", 0.7e-9, 0.1, 2.0, 0.3, "follower, one finger of the loop width"),
-    by_ic("XM6", "z z y y", "pmos", 0.21e-9, 0.008, 0.5, 0.3, "upper level-shift diode, loop width"),
-    by_ic("XM7", "g g z z", "pmos", 0.21e-9, 0.008, 0.5, 0.3, "lower level-shift diode, loop width"),
-    by_ic("XM8", "y vsource vdd vdd", "pmos", 0.7e-9, 0.08, 10.0, 2.0,
+    by_ic("XM3", "vss m y y", "pmos", 1.0e-9, 0.2, 3.0, 0.3, "follower, one finger of the loop width"),
+    by_ic("XM6", "z z y y", "pmos", 1.0e-9, 0.015, 0.4, 0.3, "upper level-shift diode, two loop fingers"),
+    by_ic("XM7", "g g z z", "pmos", 1.0e-9, 0.015, 0.4, 0.3, "lower level-shift diode, two loop fingers"),
+    by_ic("XM8", "y vsource vdd vdd", "pmos", 2.0e-9, 0.2, 10.0, 2.0,
           "follower source, long for output resistance across the swing"),
-    fixed("XM9", "g vsink vss vss", "sg13_hv_nmos", 0.65, 10.0, "0.21 nA sink, thick oxide for low leakage"),
+    fixed("XM9", "g vsink sink vss", "sg13_lv_nmos", 0.3, 40.0,
+          "1 nA sink, upper half of 0.3u/80u, long for 0.13 nA of leakage at ff", current=1.0e-9, segments=2),
+    fixed("XM10", "sink vsink vss vss", "sg13_lv_nmos", 0.3, 40.0, "lower half", current=1.0e-9, segments=2),
 ]
 
 PR = [
-    by_ic("XM1", "vsource vsource vdd vdd", "pmos", 0.35e-9, 0.08, 10.0, 1.0,
+    by_ic("XM1", "vsource vsource vdd vdd", "pmos", 1.0e-9, 0.2, 10.0, 1.0,
           "diode for the element sources, half their width"),
-    fixed("XM2", "vsource vpr vss vss", "sg13_hv_nmos", 1.0, 10.0, "one sink unit feeding the diode"),
-    fixed("XM3", "a vlk vss vss", "sg13_hv_nmos", 5.0, 10.0,
-          "gate-current sink, five units like the replica diode", ng=5),
+    fixed("XM2", "vsource vpr sink vss", "sg13_lv_nmos", 0.3, 40.0, "one element sink feeding the diode, upper half",
+          current=1.0e-9, segments=2),
+    fixed("XM3", "sink vpr vss vss", "sg13_lv_nmos", 0.3, 40.0, "lower half", current=1.0e-9, segments=2),
     fixed("XM4", "a rst reset vss", "sg13_lv_nmos", 0.36, 0.3, "reset switch, 19 kOhm at ss"),
     fixed("XR1", "reset b vss", "rhigh", 0.5, 340.0, "reset path, 1.0 MOhm"),
 ]

@@ -18,25 +18,25 @@ LOOP = """\
 XM1 a g vss vss sg13_lv_nmos w=1u l=1u
 XM2 g g b vss sg13_lv_nmos w=1u l=1u
 .ends leaf
-.subckt telota_pr a b rst vpr vlk vdd vss
+.subckt telota_pr a b rst vpr vdd vss
 X1 a n1 vss leaf
 X2 n1 b vss leaf
 XR1 b reset vss rhigh w=0.5u l=340u
 .ends telota_pr
-.subckt telota_bias iref vbp vrz vpr vlk vdd vss
+.subckt telota_bias iref vbp vrz vpr vdd vss
 XM1 mid mid vss vss sg13_lv_nmos w=1u l=1u
 .ends telota_bias
 .subckt telota_loop inp inn outp outn op on vcm iref rst vdd vss
-XPRp xp outn rst vpr vlk vdd vss telota_pr
+XPRp xp outn rst vpr vdd vss telota_pr
 Xcore xp xn op on outp outn vcm vbp vrz vdd vss telota_core
-Xbias iref vbp vrz vpr vlk vdd vss telota_bias
+Xbias iref vbp vrz vpr vdd vss telota_bias
 .ends telota_loop
 """
 
 
 def test_nodes_of_a_small_loop(tmp_path):
     nodes = seeds.seeded_nodes(write_cells(tmp_path / "cir", LOOP))
-    assert nodes == ["xdut.xp", "xdut.xn", "xdut.vpr", "xdut.vlk",
+    assert nodes == ["xdut.xp", "xdut.xn", "xdut.vpr",
                      "xdut.xprp.n1", "xdut.xprp.x1.g", "xdut.xprp.x2.g", "xdut.xprp.reset",
                      "xdut.xbias.mid", "outp", "outn"]
 
@@ -44,7 +44,7 @@ def test_nodes_of_a_small_loop(tmp_path):
 def test_project_nodes_hold_the_chains_and_no_core_node():
     nodes = seeds.seeded_nodes()
     assert len(nodes) == len(set(nodes))
-    for node in ("xdut.xp", "xdut.xn", "xdut.xprp.n7", "xdut.xprn.x8.m", "xdut.xbias.lksource", "outp"):
+    for node in ("xdut.xp", "xdut.xn", "xdut.xprp.n9", "xdut.xprn.x10.m", "xdut.xprn.x10.sink", "outp"):
         assert node in nodes
     assert not any(node.startswith("xdut.xcore.") for node in nodes)
     assert not any(node.endswith(".dt") for node in nodes)
