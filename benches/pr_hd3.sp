@@ -14,8 +14,8 @@ pr_hd3: telota_pr fed by telota_bias, 0.2 V at 1 kHz across the pseudo-resistor
 vdd vdd 0 {vdd}
 vddpr vddpr 0 {vdd}
 iiref 0 iref {iref}
-Xbias iref vbp vrz vpr vlk vdd 0 telota_bias
-Xpr a b rst vpr vlk vddpr 0 telota_pr
+Xbias iref vbp vrz vpr vdd 0 telota_bias
+Xpr a b rst vpr vddpr 0 telota_pr
 
 * output held at common mode, swing driven onto a through a 200 fF cap
 vb b 0 {vcm}
@@ -54,24 +54,16 @@ op
 let supply = v(vdd)
 let shift_mv = 1000*(v(a)-v(b))
 let ig_input_pa = 1e12*$ig_input
-let ig_replica_pa = 0
-let ig_replica_pa = ig_replica_pa + @n.xbias.xm12.nsg13_lv_pmos[igs] + @n.xbias.xm12.nsg13_lv_pmos[igd] + @n.xbias.xm12.nsg13_lv_pmos[igb]
-let ig_replica_pa = ig_replica_pa + @n.xbias.xm13.nsg13_lv_pmos[igs] + @n.xbias.xm13.nsg13_lv_pmos[igd] + @n.xbias.xm13.nsg13_lv_pmos[igb]
-let ig_replica_pa = ig_replica_pa + @n.xbias.xm14.nsg13_lv_pmos[igs] + @n.xbias.xm14.nsg13_lv_pmos[igd] + @n.xbias.xm14.nsg13_lv_pmos[igb]
-let ig_replica_pa = ig_replica_pa + @n.xbias.xm15.nsg13_lv_pmos[igs] + @n.xbias.xm15.nsg13_lv_pmos[igd] + @n.xbias.xm15.nsg13_lv_pmos[igb]
-let ig_replica_pa = 1e12*ig_replica_pa
-let i_sink_pa = 1e12*@n.xpr.xm3.nsg13_hv_nmos[ids]
-let sink_ratio = i_sink_pa/ig_input_pa
 let idd_pr_na = -1e9*i(vddpr)
 let idd_bias_na = -1e9*i(vdd)
 let r_switch_off_gohm = 1e-9/@n.xpr.xm4.nsg13_lv_nmos[gds]
 
 * a transient op left unsettled shows as a diode that does not carry its feed
-let vpr_error = abs(@n.xbias.xm9.nsg13_hv_nmos[ids]/@n.xbias.xm8.nsg13_lv_pmos[ids] - 1)
-let vlk_error = abs(1e12*@n.xbias.xm16.nsg13_hv_nmos[ids]/ig_replica_pa - 1)
+* The gates of the lv sinks on vpr take 1.4 % of that feed at ff, so 5 % is allowed.
+let vpr_error = abs(@n.xbias.xm9.nsg13_lv_nmos[ids]/@n.xbias.xm8.nsg13_lv_pmos[ids] - 1)
 let input_error = abs(i(vingate)/$ig_input - 1)
 let settled = 0
-if vpr_error < 0.01 & vlk_error < 0.01 & input_error < 0.01
+if vpr_error < 0.05 & input_error < 0.01
   let settled = 1
 end
 if settled < 1
@@ -81,9 +73,6 @@ end
 
 echo "shift_mv = $&shift_mv"
 echo "ig_input_pa = $&ig_input_pa"
-echo "ig_replica_pa = $&ig_replica_pa"
-echo "i_sink_pa = $&i_sink_pa"
-echo "sink_ratio = $&sink_ratio"
 echo "r_switch_off_gohm = $&r_switch_off_gohm"
 echo "idd_pr_na = $&idd_pr_na"
 echo "idd_bias_na = $&idd_bias_na"
@@ -92,7 +81,10 @@ echo "idd_two_pr_na = $&idd_two_pr_na"
 echo "v_vbp = $&v(vbp)"
 echo "v_vrz = $&v(vrz)"
 echo "v_vpr = $&v(vpr)"
-echo "v_vlk = $&v(vlk)"
+let i_element_sink_na = 1e9*@n.xpr.x1.xm9.nsg13_lv_nmos[ids]
+let i_follower_na = -1e9*@n.xpr.x1.xm3.nsg13_lv_pmos[ids]
+echo "i_element_sink_na = $&i_element_sink_na"
+echo "i_follower_na = $&i_follower_na"
 set supply = $&supply
 let a_op = v(a)
 set a_op = $&a_op
