@@ -38,8 +38,10 @@ print v(outp) v(outn) shift_p shift_n move_p_mv move_n_mv
 if abs(v(outp) - vc) > 0.03 or abs(v(outn) - vc) > 0.03
   echo "Error: outputs not within 30 mV of vcm"
 end
-if abs(shift_p) > 0.15 or abs(shift_n) > 0.15
-  echo "Error: input-node shift over 150 mV"
+let tail_vds = v(vdd) - v(xdut.xcore.x1_tail)
+print tail_vds
+if tail_vds < 0.1
+  echo "Error: stage-1 tail under 100 mV of drain-source voltage"
 end
 * holding the outputs moves the input nodes by 0.7 mV at tt and 2.4 mV at ff, so a
 * Newton state 10 mV off the held one is another solution and is refused

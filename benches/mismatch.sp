@@ -32,6 +32,7 @@ XCLn outn vss cap_cmim w=25.77u l=25.77u
 * The input nodes settle in common mode with R (Cin + Cf + Cp), some 40 ms, so the
 * record runs 600 ms and its last 50 ms must hold still to 0.1 mV.
 .control
+save all @n.xdut.xprp.x1.xm1.nsg13_lv_pmos[ids] @n.xdut.xprn.x1.xm1.nsg13_lv_pmos[ids]
 tran 10u 600m 0 200u
 let vc = v(vcm)
 let vocm = (v(outp) + v(outn)) / 2
@@ -54,12 +55,19 @@ let outn_end = v(outn)[length(time) - 1]
 let outp_end = v(outp)[length(time) - 1]
 let shift_p_mv = 1000 * (v(xdut.xp)[length(time) - 1] - outn_end)
 let shift_n_mv = 1000 * (v(xdut.xn)[length(time) - 1] - outp_end)
-if abs(shift_p_mv) > 150 or abs(shift_n_mv) > 150
-  echo "Error: input-node shift over 150 mV"
-end
 let cm_err_mv = 1000 * abs(cm_end - vc[0])
 let vos_mv = 1000 * abs(diff_end)
-print drift_cm_mv drift_diff_mv shift_p_mv shift_n_mv cm_err_mv vos_mv
+
+* current each chain carries away from its input node, the whole gate current of its side
+let chain_p = @n.xdut.xprp.x1.xm1.nsg13_lv_pmos[ids]
+let chain_n = @n.xdut.xprn.x1.xm1.nsg13_lv_pmos[ids]
+let i_chain_p_pa = 1e12 * chain_p[length(time) - 1]
+let i_chain_n_pa = 1e12 * chain_n[length(time) - 1]
+let tail_vds_mv = 1000 * (v(vdd)[length(time) - 1] - v(xdut.xcore.x1_tail)[length(time) - 1])
+print drift_cm_mv drift_diff_mv shift_p_mv shift_n_mv i_chain_p_pa i_chain_n_pa tail_vds_mv cm_err_mv vos_mv
+if tail_vds_mv < 100
+  echo "Error: stage-1 tail under 100 mV of drain-source voltage"
+end
 .endc
 
 .end
