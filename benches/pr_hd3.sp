@@ -85,6 +85,10 @@ let i_element_sink_na = 1e9*@n.xpr.x1.xm9.nsg13_lv_nmos[ids]
 let i_follower_na = -1e9*@n.xpr.x1.xm3.nsg13_lv_pmos[ids]
 echo "i_element_sink_na = $&i_element_sink_na"
 echo "i_follower_na = $&i_follower_na"
+let ig_element_pa = 1e12*(@n.xpr.x1.xm3.nsg13_lv_pmos[igs] + @n.xpr.x1.xm3.nsg13_lv_pmos[igd] + @n.xpr.x1.xm3.nsg13_lv_pmos[igb])
+let ig_element_pa = ig_element_pa + 1e12*(@n.xpr.x1.xm1.nsg13_lv_pmos[igs] + @n.xpr.x1.xm1.nsg13_lv_pmos[igd] + @n.xpr.x1.xm1.nsg13_lv_pmos[igb])
+let ig_element_pa = ig_element_pa + 1e12*(@n.xpr.x1.xm2.nsg13_lv_pmos[igs] + @n.xpr.x1.xm2.nsg13_lv_pmos[igd] + @n.xpr.x1.xm2.nsg13_lv_pmos[igb])
+echo "ig_element_pa = $&ig_element_pa"
 set supply = $&supply
 let a_op = v(a)
 set a_op = $&a_op

@@ -3,13 +3,13 @@
 .subckt telota_pr_element l r vsource vsink vdd vss
 * Every device in the loop XM1, XM3, XM6, XM7 has fingers of the same width because
 * the corner models move the threshold of narrow devices by up to 25 mV against wide ones.
-XM1 l g m m sg13_lv_pmos w=0.3u l=1.1u  ; IC 2e-3, element half, 0.33 um2 of gate on m
-XM2 r g m m sg13_lv_pmos w=0.3u l=1.1u  ; IC 2e-3, element half, mirror of XM1
+XM1 l g m m sg13_lv_pmos w=0.6u l=2.2u ng=2  ; IC 3e-3, element half, long for a clean tanh, 1.3 um2 against mismatch
+XM2 r g m m sg13_lv_pmos w=0.6u l=2.2u ng=2  ; IC 3e-3, element half, mirror of XM1
 
 * follower up from m, two diodes down to the gate
-XM3 vss m y y sg13_lv_pmos w=0.3u l=3u  ; IC 0.2, 1 nA follower, 0.9 um2 of gate on m
-XM6 z z y y sg13_lv_pmos w=0.6u l=0.4u ng=2  ; IC 0.013, 1 nA, upper level-shift diode, two loop fingers
-XM7 g g z z sg13_lv_pmos w=0.6u l=0.4u ng=2  ; IC 0.013, 1 nA, lower level-shift diode, own well at z
+XM3 vss m y y sg13_lv_pmos w=0.3u l=1.8u  ; IC 0.12, 1 nA follower, 0.54 um2 of gate on m
+XM6 z z y y sg13_lv_pmos w=1.2u l=0.8u ng=4  ; IC 0.013, 1 nA, upper level-shift diode, four loop fingers
+XM7 g g z z sg13_lv_pmos w=1.2u l=0.8u ng=4  ; IC 0.013, 1 nA, lower level-shift diode, own well at z
 
 * bias of the follower and the diodes
 * The sink is a 0.3u/80u stack at 1 nA because an lv nmos of that size leaks 0.13 nA

@@ -216,12 +216,12 @@ BIAS = [
 ]
 
 PR_ELEMENT = [
-    fixed("XM1", "l g m m", "sg13_lv_pmos", 0.3, 1.1,
-          "element half, 0.33 um2 of gate on m, loop width 0.3 um"),
-    fixed("XM2", "r g m m", "sg13_lv_pmos", 0.3, 1.1, "same as XM1"),
-    by_ic("XM3", "vss m y y", "pmos", 1.0e-9, 0.2, 3.0, 0.3, "follower, one finger of the loop width"),
-    by_ic("XM6", "z z y y", "pmos", 1.0e-9, 0.015, 0.4, 0.3, "upper level-shift diode, two loop fingers"),
-    by_ic("XM7", "g g z z", "pmos", 1.0e-9, 0.015, 0.4, 0.3, "lower level-shift diode, two loop fingers"),
+    fixed("XM1", "l g m m", "sg13_lv_pmos", 0.6, 2.2,
+          "element half, two loop fingers, long for a clean tanh and 1.3 um2 against mismatch", ng=2),
+    fixed("XM2", "r g m m", "sg13_lv_pmos", 0.6, 2.2, "same as XM1", ng=2),
+    by_ic("XM3", "vss m y y", "pmos", 1.0e-9, 0.13, 1.8, 0.3, "follower, one finger of the loop width"),
+    by_ic("XM6", "z z y y", "pmos", 1.0e-9, 0.0145, 0.8, 0.3, "upper level-shift diode, four loop fingers"),
+    by_ic("XM7", "g g z z", "pmos", 1.0e-9, 0.0145, 0.8, 0.3, "lower level-shift diode, four loop fingers"),
     by_ic("XM8", "y vsource vdd vdd", "pmos", 2.0e-9, 0.2, 10.0, 2.0,
           "follower source, long for output resistance across the swing"),
     fixed("XM9", "g vsink sink vss", "sg13_lv_nmos", 0.3, 40.0,
