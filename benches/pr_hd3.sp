@@ -14,8 +14,8 @@ pr_hd3: telota_pr fed by telota_bias, 0.2 V at 1 kHz across the pseudo-resistor
 vdd vdd 0 {vdd}
 vddpr vddpr 0 {vdd}
 iiref 0 iref {iref}
-Xbias iref vbp vrz vpr vdd 0 telota_bias
-Xpr a b rst vpr vddpr 0 telota_pr
+Xbias iref vbp vrz vpr vsource vdd 0 telota_bias
+Xpr a b rst vpr vsource vddpr 0 telota_pr
 
 * output held at common mode, swing driven onto a through a 200 fF cap
 vb b 0 {vcm}

@@ -5,10 +5,10 @@
 .nodeset v(xdut.xn) = {seed_xdut_xn}
 .param seed_xdut_vpr = {vcm}
 .nodeset v(xdut.vpr) = {seed_xdut_vpr}
+.param seed_xdut_vsource = {vcm}
+.nodeset v(xdut.vsource) = {seed_xdut_vsource}
 .param seed_xdut_xprp_n1 = {vcm}
 .nodeset v(xdut.xprp.n1) = {seed_xdut_xprp_n1}
-.param seed_xdut_xprp_vsource = {vcm}
-.nodeset v(xdut.xprp.vsource) = {seed_xdut_xprp_vsource}
 .param seed_xdut_xprp_x1_g = {vcm}
 .nodeset v(xdut.xprp.x1.g) = {seed_xdut_xprp_x1_g}
 .param seed_xdut_xprp_x1_m = {vcm}
@@ -125,14 +125,10 @@
 .nodeset v(xdut.xprp.x10.z) = {seed_xdut_xprp_x10_z}
 .param seed_xdut_xprp_x10_sink = {vcm}
 .nodeset v(xdut.xprp.x10.sink) = {seed_xdut_xprp_x10_sink}
-.param seed_xdut_xprp_sink = {vcm}
-.nodeset v(xdut.xprp.sink) = {seed_xdut_xprp_sink}
 .param seed_xdut_xprp_reset = {vcm}
 .nodeset v(xdut.xprp.reset) = {seed_xdut_xprp_reset}
 .param seed_xdut_xprn_n1 = {vcm}
 .nodeset v(xdut.xprn.n1) = {seed_xdut_xprn_n1}
-.param seed_xdut_xprn_vsource = {vcm}
-.nodeset v(xdut.xprn.vsource) = {seed_xdut_xprn_vsource}
 .param seed_xdut_xprn_x1_g = {vcm}
 .nodeset v(xdut.xprn.x1.g) = {seed_xdut_xprn_x1_g}
 .param seed_xdut_xprn_x1_m = {vcm}
@@ -249,8 +245,6 @@
 .nodeset v(xdut.xprn.x10.z) = {seed_xdut_xprn_x10_z}
 .param seed_xdut_xprn_x10_sink = {vcm}
 .nodeset v(xdut.xprn.x10.sink) = {seed_xdut_xprn_x10_sink}
-.param seed_xdut_xprn_sink = {vcm}
-.nodeset v(xdut.xprn.sink) = {seed_xdut_xprn_sink}
 .param seed_xdut_xprn_reset = {vcm}
 .nodeset v(xdut.xprn.reset) = {seed_xdut_xprn_reset}
 .param seed_xdut_xbias_refbottom = {vcm}
@@ -269,6 +263,8 @@
 .nodeset v(xdut.xbias.pr4) = {seed_xdut_xbias_pr4}
 .param seed_xdut_xbias_prstack = {vcm}
 .nodeset v(xdut.xbias.prstack) = {seed_xdut_xbias_prstack}
+.param seed_xdut_xbias_sourcestack = {vcm}
+.nodeset v(xdut.xbias.sourcestack) = {seed_xdut_xbias_sourcestack}
 .param seed_outp = {vcm}
 .nodeset v(outp) = {seed_outp}
 .param seed_outn = {vcm}

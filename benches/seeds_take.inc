@@ -6,10 +6,10 @@ let seed_xdut_xn = v(xdut.xn)[last]
 alterparam seed_xdut_xn = $&seed_xdut_xn
 let seed_xdut_vpr = v(xdut.vpr)[last]
 alterparam seed_xdut_vpr = $&seed_xdut_vpr
+let seed_xdut_vsource = v(xdut.vsource)[last]
+alterparam seed_xdut_vsource = $&seed_xdut_vsource
 let seed_xdut_xprp_n1 = v(xdut.xprp.n1)[last]
 alterparam seed_xdut_xprp_n1 = $&seed_xdut_xprp_n1
-let seed_xdut_xprp_vsource = v(xdut.xprp.vsource)[last]
-alterparam seed_xdut_xprp_vsource = $&seed_xdut_xprp_vsource
 let seed_xdut_xprp_x1_g = v(xdut.xprp.x1.g)[last]
 alterparam seed_xdut_xprp_x1_g = $&seed_xdut_xprp_x1_g
 let seed_xdut_xprp_x1_m = v(xdut.xprp.x1.m)[last]
@@ -126,14 +126,10 @@ let seed_xdut_xprp_x10_z = v(xdut.xprp.x10.z)[last]
 alterparam seed_xdut_xprp_x10_z = $&seed_xdut_xprp_x10_z
 let seed_xdut_xprp_x10_sink = v(xdut.xprp.x10.sink)[last]
 alterparam seed_xdut_xprp_x10_sink = $&seed_xdut_xprp_x10_sink
-let seed_xdut_xprp_sink = v(xdut.xprp.sink)[last]
-alterparam seed_xdut_xprp_sink = $&seed_xdut_xprp_sink
 let seed_xdut_xprp_reset = v(xdut.xprp.reset)[last]
 alterparam seed_xdut_xprp_reset = $&seed_xdut_xprp_reset
 let seed_xdut_xprn_n1 = v(xdut.xprn.n1)[last]
 alterparam seed_xdut_xprn_n1 = $&seed_xdut_xprn_n1
-let seed_xdut_xprn_vsource = v(xdut.xprn.vsource)[last]
-alterparam seed_xdut_xprn_vsource = $&seed_xdut_xprn_vsource
 let seed_xdut_xprn_x1_g = v(xdut.xprn.x1.g)[last]
 alterparam seed_xdut_xprn_x1_g = $&seed_xdut_xprn_x1_g
 let seed_xdut_xprn_x1_m = v(xdut.xprn.x1.m)[last]
@@ -250,8 +246,6 @@ let seed_xdut_xprn_x10_z = v(xdut.xprn.x10.z)[last]
 alterparam seed_xdut_xprn_x10_z = $&seed_xdut_xprn_x10_z
 let seed_xdut_xprn_x10_sink = v(xdut.xprn.x10.sink)[last]
 alterparam seed_xdut_xprn_x10_sink = $&seed_xdut_xprn_x10_sink
-let seed_xdut_xprn_sink = v(xdut.xprn.sink)[last]
-alterparam seed_xdut_xprn_sink = $&seed_xdut_xprn_sink
 let seed_xdut_xprn_reset = v(xdut.xprn.reset)[last]
 alterparam seed_xdut_xprn_reset = $&seed_xdut_xprn_reset
 let seed_xdut_xbias_refbottom = v(xdut.xbias.refbottom)[last]
@@ -270,6 +264,8 @@ let seed_xdut_xbias_pr4 = v(xdut.xbias.pr4)[last]
 alterparam seed_xdut_xbias_pr4 = $&seed_xdut_xbias_pr4
 let seed_xdut_xbias_prstack = v(xdut.xbias.prstack)[last]
 alterparam seed_xdut_xbias_prstack = $&seed_xdut_xbias_prstack
+let seed_xdut_xbias_sourcestack = v(xdut.xbias.sourcestack)[last]
+alterparam seed_xdut_xbias_sourcestack = $&seed_xdut_xbias_sourcestack
 let seed_outp = v(outp)[last]
 alterparam seed_outp = $&seed_outp
 let seed_outn = v(outn)[last]

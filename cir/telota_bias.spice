@@ -1,4 +1,4 @@
-.subckt telota_bias iref vbp vrz vpr vdd vss
+.subckt telota_bias iref vbp vrz vpr vsource vdd vss
 * reference mirror, cascoded because the lv nmos current moves 40 % between 0.2 V and 0.9 V drain
 XM1 refbottom refbottom vss vss sg13_lv_nmos w=2u l=4u  ; IC 1.0, takes iref
 XM17 iref iref refbottom vss sg13_lv_nmos w=2u l=4u  ; IC 1.0, cascode bias diode
@@ -21,4 +21,11 @@ XM21 pr4 vbp pr3 vdd sg13_lv_pmos w=1u l=4u  ; segment 4 of 5
 XM8 vpr vbp pr4 vdd sg13_lv_pmos w=1u l=4u  ; segment 5 of 5, 3.1 nA
 XM9 vpr vpr prstack vss sg13_lv_nmos w=0.9u l=40u ng=3  ; IC 1.4, three element sinks as one diode, upper half
 XM10 prstack vpr vss vss sg13_lv_nmos w=0.9u l=40u ng=3  ; lower half
+
+* element source line, shared by both chains
+* Its noise moves every element of a chain at once, so one diode for both sides
+* puts it in common mode, where the amplifier rejects it.
+XM11 vsource vsource vdd vdd sg13_lv_pmos w=1u l=10u  ; IC 0.2, 1 nA, diode for the element sources, half their width
+XM12 vsource vpr sourcestack vss sg13_lv_nmos w=0.3u l=40u  ; IC 1.3, one element sink feeding the diode, upper half
+XM13 sourcestack vpr vss vss sg13_lv_nmos w=0.3u l=40u  ; lower half
 .ends telota_bias

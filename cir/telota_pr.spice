@@ -1,15 +1,17 @@
 * one series element: a back-to-back pair in its own well at m with its gate held
 * at a fixed translinear offset from m, so it conducts I0*tanh(v/(2*Ut)) at any level
 .subckt telota_pr_element l r vsource vsink vdd vss
-* Every device in the loop XM1, XM3, XM6, XM7 has fingers of the same width because
-* the corner models move the threshold of narrow devices by up to 25 mV against wide ones.
-XM1 l g m m sg13_lv_pmos w=0.6u l=2.2u ng=2  ; IC 3e-3, element half, long for a clean tanh, 1.3 um2 against mismatch
-XM2 r g m m sg13_lv_pmos w=0.6u l=2.2u ng=2  ; IC 3e-3, element half, mirror of XM1
+* The shot noise of XM8 and XM9 reaches l and r through the gate area that ties the
+* shifter to m, so the pair and the follower are kept narrow. Every device in the
+* loop XM1, XM3, XM6, XM7 has fingers of the same width because the corner models
+* move the threshold of narrow devices by up to 25 mV against wide ones.
+XM1 l g m m sg13_lv_pmos w=0.3u l=2.2u  ; IC 6e-3, element half, 0.66 um2 of gate on m, long for a flat I0 over temperature
+XM2 r g m m sg13_lv_pmos w=0.3u l=2.2u  ; IC 6e-3, element half, mirror of XM1
 
 * follower up from m, two diodes down to the gate
 XM3 vss m y y sg13_lv_pmos w=0.3u l=1.8u  ; IC 0.12, 1 nA follower, 0.54 um2 of gate on m
-XM6 z z y y sg13_lv_pmos w=1.2u l=0.8u ng=4  ; IC 0.013, 1 nA, upper level-shift diode, four loop fingers
-XM7 g g z z sg13_lv_pmos w=1.2u l=0.8u ng=4  ; IC 0.013, 1 nA, lower level-shift diode, own well at z
+XM6 z z y y sg13_lv_pmos w=1.2u l=1.3u ng=4  ; IC 0.022, 1 nA, upper level-shift diode, four loop fingers
+XM7 g g z z sg13_lv_pmos w=1.2u l=1.3u ng=4  ; IC 0.022, 1 nA, lower level-shift diode, own well at z
 
 * bias of the follower and the diodes
 * The sink is a 0.3u/80u stack at 1 nA because an lv nmos of that size leaks 0.13 nA
@@ -19,7 +21,7 @@ XM9 g vsink sink vss sg13_lv_nmos w=0.3u l=40u  ; IC 1.3, 1 nA sink, upper half,
 XM10 sink vsink vss vss sg13_lv_nmos w=0.3u l=40u  ; lower half
 .ends telota_pr_element
 
-.subckt telota_pr a b rst vpr vdd vss
+.subckt telota_pr a b rst vpr vsource vdd vss
 * ten elements from a to b
 X1 a n1 vsource vpr vdd vss telota_pr_element
 X2 n1 n2 vsource vpr vdd vss telota_pr_element
@@ -31,11 +33,6 @@ X7 n6 n7 vsource vpr vdd vss telota_pr_element
 X8 n7 n8 vsource vpr vdd vss telota_pr_element
 X9 n8 n9 vsource vpr vdd vss telota_pr_element
 X10 n9 b vsource vpr vdd vss telota_pr_element
-
-* local source line
-XM1 vsource vsource vdd vdd sg13_lv_pmos w=1u l=10u  ; IC 0.2, 1 nA, diode for the element sources, half their width
-XM2 vsource vpr sink vss sg13_lv_nmos w=0.3u l=40u  ; IC 1.3, one element sink feeding the diode, upper half
-XM3 sink vpr vss vss sg13_lv_nmos w=0.3u l=40u  ; lower half
 
 * reset path
 * The 1 MOhm rhigh keeps the feedback factor near Cf/(Cin+Cf) above 800 kHz in reset,

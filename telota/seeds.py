@@ -14,10 +14,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 INSTANCE = "xdut"
 TOP = "telota_loop"
-# the input nodes and their chains, the bias replicas and the outputs; the core's
+# the input nodes and their chains, the bias lines and the outputs; the core's
 # nodes are left out, because extraction renames them
 SEEDED = ("telota_pr", "telota_bias")
-LOOP_NODES = ("xp", "xn", "vpr")
+LOOP_NODES = ("xp", "xn", "vpr", "vsource")
 DECK_NODES = ("outp", "outn")
 
 

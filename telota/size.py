@@ -213,15 +213,19 @@ BIAS = [
           "three element sinks as one diode, upper half", ng=3, current=3.1e-9, segments=2),
     fixed("XM10", "prstack vpr vss vss", "sg13_lv_nmos", 0.9, 40.0, "lower half", ng=3, current=3.1e-9,
           segments=2),
+    by_ic("XM11", "vsource vsource vdd vdd", "pmos", 1.0e-9, 0.2, 10.0, 1.0,
+          "diode for the element sources of both chains, half their width"),
+    fixed("XM12", "vsource vpr sourcestack vss", "sg13_lv_nmos", 0.3, 40.0,
+          "one element sink feeding the diode, upper half", current=1.0e-9, segments=2),
+    fixed("XM13", "sourcestack vpr vss vss", "sg13_lv_nmos", 0.3, 40.0, "lower half", current=1.0e-9, segments=2),
 ]
 
 PR_ELEMENT = [
-    fixed("XM1", "l g m m", "sg13_lv_pmos", 0.6, 2.2,
-          "element half, two loop fingers, long for a clean tanh and 1.3 um2 against mismatch", ng=2),
-    fixed("XM2", "r g m m", "sg13_lv_pmos", 0.6, 2.2, "same as XM1", ng=2),
+    fixed("XM1", "l g m m", "sg13_lv_pmos", 0.3, 2.2, "element half, 0.66 um2 of gate on m"),
+    fixed("XM2", "r g m m", "sg13_lv_pmos", 0.3, 2.2, "same as XM1"),
     by_ic("XM3", "vss m y y", "pmos", 1.0e-9, 0.13, 1.8, 0.3, "follower, one finger of the loop width"),
-    by_ic("XM6", "z z y y", "pmos", 1.0e-9, 0.0145, 0.8, 0.3, "upper level-shift diode, four loop fingers"),
-    by_ic("XM7", "g g z z", "pmos", 1.0e-9, 0.0145, 0.8, 0.3, "lower level-shift diode, four loop fingers"),
+    by_ic("XM6", "z z y y", "pmos", 1.0e-9, 0.0235, 1.3, 0.3, "upper level-shift diode, four loop fingers"),
+    by_ic("XM7", "g g z z", "pmos", 1.0e-9, 0.0235, 1.3, 0.3, "lower level-shift diode, four loop fingers"),
     by_ic("XM8", "y vsource vdd vdd", "pmos", 2.0e-9, 0.2, 10.0, 2.0,
           "follower source, long for output resistance across the swing"),
     fixed("XM9", "g vsink sink vss", "sg13_lv_nmos", 0.3, 40.0,
@@ -230,11 +234,6 @@ PR_ELEMENT = [
 ]
 
 PR = [
-    by_ic("XM1", "vsource vsource vdd vdd", "pmos", 1.0e-9, 0.2, 10.0, 1.0,
-          "diode for the element sources, half their width"),
-    fixed("XM2", "vsource vpr sink vss", "sg13_lv_nmos", 0.3, 40.0, "one element sink feeding the diode, upper half",
-          current=1.0e-9, segments=2),
-    fixed("XM3", "sink vpr vss vss", "sg13_lv_nmos", 0.3, 40.0, "lower half", current=1.0e-9, segments=2),
     fixed("XM4", "a rst reset vss", "sg13_lv_nmos", 0.36, 0.3, "reset switch, 19 kOhm at ss"),
     fixed("XR1", "reset b vss", "rhigh", 0.5, 340.0, "reset path, 1.0 MOhm"),
 ]

@@ -36,7 +36,7 @@ Xbias iref vbp vrz vpr vdd vss telota_bias
 
 def test_nodes_of_a_small_loop(tmp_path):
     nodes = seeds.seeded_nodes(write_cells(tmp_path / "cir", LOOP))
-    assert nodes == ["xdut.xp", "xdut.xn", "xdut.vpr",
+    assert nodes == ["xdut.xp", "xdut.xn", "xdut.vpr", "xdut.vsource",
                      "xdut.xprp.n1", "xdut.xprp.x1.g", "xdut.xprp.x2.g", "xdut.xprp.reset",
                      "xdut.xbias.mid", "outp", "outn"]
 
