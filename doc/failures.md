@@ -101,3 +101,15 @@ The loop benches and the noise bench now reach their operating point in two step
 The planted slip returns the nulling device of the Miller capacitor on op to d1n, the other half's first-stage output, instead of d1p. The differential loop then sees the capacitor as positive feedback across the second stage, and pm_dm falls from 120.6 to 9.6 deg at tt, with the reset-mode margin at -8.4 deg (`signoff sim signoff/telota.toml loop_dm --corner tt` on a patched copy with the layout redrawn). In the first sign-off run with the fault, pm_dm read 18.1 deg at ss, but at ff Newton met a singular matrix at a junction of the DDA's rhigh bars, ngspice fell back to its transient op and stopped, and the row got no value there, so the fault did not count as caught. With gmin stepping allowed behind Newton, the ff run lands 2.2 mV of input-node shift from the held state and reads -13.4 deg. The operating point does not move, because the slip touches only a capacitor path. The fault is caught by pm_dm. Before the loop benches took their operating point from Newton, the ringing loop would have left its transient unsettled and the run without a value.
 
 The model bench does not carry this fault into a figure. The faulty core's differential response is no longer of two-pole form (3513 at DC, 103 at 100 kHz, then flat between 32 and 39 from 300 kHz to 1 MHz), so the fit returns a right-half-plane pole, and the fit deck's operating point meets a singular matrix at two rhigh junctions of the DDA before gmin stepping converges. The bench therefore stops with no value (`signoff sim signoff/telota.toml model --corner tt` on a patched copy). A second slip, the Miller capacitors' bottom plates moved from the nulling devices to d1p and d1n, left pm_dm at 69.1 deg and so failed no locked row, although the reset-mode margin fell to -8.4 deg. The missing model figure is listed in signoff/pending.
+
+## Bias-line check with lv element sinks
+
+With the element sinks on sg13_lv_nmos, the pr bench refused its operating point at ff, because the vpr diode carried 1.4 % less than its 3.35 nA feed (`signoff sim signoff/telota.toml pr --corner ff`). The difference is gate current: each 0.3u/80u sink stack draws about 3.7 pA from vpr at Vgs = 0.09 V, 70 C, against well under 1 pA for the thick-oxide sinks. The bench now allows 5 % between the diode and its feed, which still refuses a transient operating point left charging.
+
+## Chain resistance low at ss
+
+The first sink-free chain (element halves 0.3u/1.1u, follower 0.3u/3u, level-shift diodes 0.6u/0.4u) gave 9.98 GOhm at ss, 13.4 at tt and 15.6 at ff on the pr bench, so the 12 GOhm floor was missed at ss and closed.f_low_hz read 70.6 Hz there. The resistance follows Ut, and the short element halves put the loop's I0 highest at ss. With 2.2 um halves I0 moved far less with temperature, and the present sizes give 15.0, 14.7 and 12.6 GOhm at ss, tt and ff.
+
+## Pseudo-resistor noise from a shared source line
+
+With the element sources of each chain fed from a diode of its own in telota_pr and the element halves widened to two 0.3u/2.2u fingers against mismatch, the noise bench read 108.7 nV/rtHz at ff, of which 61.9 came from the pseudo-resistors (`signoff sim signoff/telota.toml noise --corner ff`). The chain-local source diode and its sink gave 48 of them. Their noise moved the y and g nodes of all ten elements of a chain together, and the gate-bulk area of the halves carried it into the well at m and so along the chain to the input node. A single-chain .noise deck with 8.6 pA of gate current put 11.7 % of a current injected at the source line into the input node at 10 kHz. One diode in telota_bias now feeds the element sources of both chains, so its noise is common mode, and the halves went back to one narrow finger. The same deck then read 2.26 fA/rtHz at the input node from each chain against 5.0 before.
