@@ -6,7 +6,7 @@ Microwatt fully differential OTAs usually sense their output common mode with re
 
 ```
               +---- Cf 200f ----------------------------------+
-              +---- telota_pr (rst, vpr, vlk) ----------------+
+              +---- telota_pr (rst, vpr, vsource) ------------+
               |                                               |
  inp --Rs--||-+-- xp --> ip +----------------+ on --+------ outn --| 1p
           Cin 2p            |  telota_core   |      +--> sn (DDA sense)
@@ -14,8 +14,8 @@ Microwatt fully differential OTAs usually sense their output common mode with re
               |             |  stage2 (M5,Cc)|      +--> sp (DDA sense)
               |             |  cmfb (DDA)    |                |
               +---- Cf 200f +----------------+----------------+
-              +---- telota_pr (rst, vpr, vlk)
- iref (100 nA) --> telota_bias --> vbp, vrz, vpr, vlk
+              +---- telota_pr (rst, vpr, vsource)
+ iref (100 nA) --> telota_bias --> vbp, vrz, vpr, vsource
  vcm (0.45 V) -------------------------> core (DDA reference)
 ```
 
@@ -53,7 +53,7 @@ From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS (/wo
 | Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 70.91 dB | 71.63 dB | 69.7 dB | +7.7 dB | extracted | met |
 <!-- results end -->
 
-The input node is the open part of the design. Its DC level rests on the balance of the input pair's gate current and a sink of pA, and its pA sinks are still thick-oxide sg13_hv_nmos, because three sg13_lv arrangements failed at ss or ff (doc/attempts/lv_sinks.md). Over the 30 mismatch samples at tt the input-node shift reaches -51 mV against a 50 mV budget, which also leaves the untrimmed offset at up to 28 mV against the 10 mV stretch row. Both stand in signoff/pending.
+The input node is the open part of the design. Each chain of ten pseudo-resistor elements carries the whole gate current of its input device to the output, with no sink and no replica, so the input nodes sit about 45 to 95 mV above the outputs. The stage-1 tail keeps its headroom with that shift (doc/attempts/input_node_chain.md). The table above was written before this change and still shows the sink design.
 
 ## Key parameters
 
@@ -64,7 +64,7 @@ The input node is the open part of the design. Its DC level rests on the balance
 | Input and output common mode | 0.45 V (vcm) |
 | Load | 1 pF per output |
 | Bias reference | 100 nA into iref |
-| Devices | sg13_lv MOS in the OTA, cap_cmim, rhigh in the DDA, sg13_hv_nmos for the pA sinks of the pseudo-resistor (listed in signoff/pending, attempts on sg13_lv in doc/attempts/lv_sinks.md) |
+| Devices | sg13_lv MOS, cap_cmim, rhigh in the DDA and the reset path |
 
 ## Signal interface
 
@@ -86,8 +86,8 @@ The input node is the open part of the design. Its DC level rests on the balance
 | cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.6 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
 | cir/telota_stage2.spice | NMOS common source at 0.8 uA, PMOS loads, 3 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
 | cir/telota_cmfb.spice | two PMOS pairs on split tails of 0.4 uA with 0.65 MOhm rhigh degeneration, sense drains into a four-finger cmc diode, reference drains to vss |
-| cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, pseudo-resistor bias and the gate-current replica |
-| cir/telota_pr.spice | eight back-to-back pseudo-resistor elements with level-shifted gates, the gate-current sink and the reset switch |
+| cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, the element sink line (vpr) and the element source line (vsource) shared by both chains |
+| cir/telota_pr.spice | ten back-to-back pseudo-resistor elements with level-shifted gates, and the reset switch |
 
 Stage 1 takes vcm as a port for its tail bypass. The bypass carries the tail current into d1 whenever the pair's gates rise well above vcm, which turns stage 2 on when the outputs stick at vdd. While the input nodes sit near vcm it takes a few nA (doc/failures.md).
 

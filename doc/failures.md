@@ -113,3 +113,7 @@ The first sink-free chain (element halves 0.3u/1.1u, follower 0.3u/3u, level-shi
 ## Pseudo-resistor noise from a shared source line
 
 With the element sources of each chain fed from a diode of its own in telota_pr and the element halves widened to two 0.3u/2.2u fingers against mismatch, the noise bench read 108.7 nV/rtHz at ff, of which 61.9 came from the pseudo-resistors (`signoff sim signoff/telota.toml noise --corner ff`). The chain-local source diode and its sink gave 48 of them. Their noise moved the y and g nodes of all ten elements of a chain together, and the gate-bulk area of the halves carried it into the well at m and so along the chain to the input node. A single-chain .noise deck with 8.6 pA of gate current put 11.7 % of a current injected at the source line into the input node at 10 kHz. One diode in telota_bias now feeds the element sources of both chains, so its noise is common mode, and the halves went back to one narrow finger. The same deck then read 2.26 fA/rtHz at the input node from each chain against 5.0 before.
+
+## Differential wander in the settled mismatch samples
+
+With the chains carrying the whole gate current, sample 25 of the 30 tt samples failed the 0.1 mV drift check of the mismatch bench at 0.117 mV over the last 50 ms, and six others read 0.06 to 0.10 mV (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). Runs of samples 20 and 25 to 900 and 1200 ms showed no trend. The difference of the outputs wanders by 0.1 to 0.2 mV peak to peak around its settled value, while xp - xn and the output common mode hold to 0.1 and 0.4 uV. The chain currents wander by about 6 fA with it (correlation 0.997), which is the gate current of the pair computed to about 1e-3 in the transient, times the chain's 14.7 GOhm. A chain fed by an ideal source holds its input node to 0.2 uV, and fed by the pair device it wanders by 10 uV, with reltol 1e-4, 2e-5 or 2e-6 alike. Tighter tolerances did not remove it in the amplifier (reltol 2e-5 and 5e-6, chgtol 1e-20, abstol 1e-14, gear), and abstol 1e-15 stopped the transient at 22 us with "timestep too small". The bench is left as it was, so the drift check still refuses a sample whose jitter exceeds 0.1 mV.
