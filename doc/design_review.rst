@@ -101,8 +101,8 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C1
      - The DC state of xp and xn rests on a pA residual (gate current less sink) through a current-limited chain.
      - serious
-     - Partly open. The pair changed to 45u/1.5u at 1.6 uA, and the sink is matched one to one to the replica diode. After a 600 ms settle the shift is -30 mV at tt, -13 mV at ss and -86 mV at ff (nominal), and -24 to -51 mV over the 30 samples at tt, so one sample (15) is 0.7 mV over the 50 mV budget. The sinks are still thick oxide (C7) and the chain's current capacity was not raised (signoff/pending, input_node).
-     - mismatch prints each side's shift after a 600 ms settle (shift_p_mv, shift_n_mv). closed prints the shift of its operating point.
+     - Partly open. No sink is left: each chain of ten elements carries the whole gate current at I0 near 38 pA at tt, six times the 6.3 pA it carries in the amplifier, so the state no longer rests on a residual. The shift is 86.6 mV at tt, 45.5 mV at ss and 92.2 mV at ff (nominal, 600 ms settle) and 75.9 to 99.7 mV over the 30 samples at tt, and the stage-1 tail keeps 187 mV at ss and 296 mV at ff, 1.08 V, 70 C in place of the 50 mV budget (doc/attempts/input_node_chain.md). The comparison with the lifted-rail replica loop is open (signoff/pending, input_node).
+     - mismatch prints each side's shift, chain current and the tail's drain-source voltage after a 600 ms settle. closed prints both shifts and tail_vds_mv of its operating point.
    * - C2
      - No operating point at ss, and default tolerances do not resolve pA.
      - serious
@@ -111,7 +111,7 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C3
      - The mismatch bench read samples from the transient fallback.
      - serious
-     - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose input-node shift exceeds 150 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially.
+     - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose stage-1 tail keeps under 100 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially. With the sink-free chains, sample 25 is refused at 0.117 mV by a wander of the output difference that has no trend over 900 ms (doc/failures.md).
      - mismatch.cm_err_mv over 30 samples, every one settled: worst 12.3 mV (sample 3).
    * - C4
      - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
@@ -131,7 +131,7 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C7
      - sg13_hv_nmos in the bias and the pseudo-resistor.
      - serious
-     - Open, listed in signoff/pending (input_node). Three sg13_lv arrangements were tried (doc/attempts/lv_sinks.md). A replica loop on a lifted rail cut the shift to -24 mV at tt and +8 mV at ff but lost its operating point at ss, where the element gates collapse while the source line powers up, and lv element sinks leak more at Vgs = 0 at ff than the 0.21 nA they carry.
+     - Every MOS device of telota_pr and telota_bias is sg13_lv. The gate-current sinks and the replica are gone (C1), and the element sinks carry 1 nA on a 0.3u/80u stack, which leaks 0.13 nA at Vgs = 0 at ff. Three earlier sg13_lv arrangements are in doc/attempts/lv_sinks.md.
      - The device list of cir/.
    * - C8
      - DDA tail in triode at the ss swing peaks.

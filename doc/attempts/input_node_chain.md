@@ -59,7 +59,7 @@ All runs are on the extracted core, with telota_pr and telota_bias from the sche
 | mismatch, 30 samples: i_chain_p_pa, i_chain_n_pa | 5.40 to 6.88, 5.48 to 6.88, difference sigma 0.071 | | | | | same |
 | mismatch, 30 samples: tail_vds_mv | 320.3 to 345.8 | | | | | same |
 
-Every operating point was reached at every corner and at the crossing. In the 30-sample run, sample 25 was refused by the bench's 0.1 mV drift check (0.117 mV), so signoff gives the rows offset and cm_error no value. Its printed figures (vos 2.22 mV, cm_err 7.25 mV) are within the ranges above, and runs of it to 900 ms show a wander of the output difference without a trend (doc/failures.md, differential wander). The tt nominal of the 30-sample run gave idd_avg 6.706 uA.
+Every operating point was reached at every corner and at the crossing. In the 30-sample run, sample 25 was refused by the bench's 0.1 mV drift check (0.117 mV), so signoff gives the rows offset and cm_error no value, and a full sign-off of this branch would fail the binding cm_error row for that reason alone. Its printed figures (vos 2.22 mV, cm_err 7.25 mV) are within the ranges above, and runs of it to 900 ms show a wander of the output difference without a trend (doc/failures.md, differential wander). The tt nominal of the 30-sample run gave idd_avg 6.706 uA.
 
 ## Reading the figures
 
@@ -67,7 +67,7 @@ The shift is 85 to 92 mV at tt, ff and the crossing and 46 mV at ss, far below t
 
 The lower band edge rises with the chain's lower resistance, to 68 Hz at ff and 72.5 Hz at the crossing, under the 75 Hz target with little margin. The noise improves at every corner because the sinks' shot noise is gone and the shared source line is common mode. The pseudo-resistor share at ff is 28.2 nV/rtHz against 52.5 for the sinks and chain before.
 
-The offset over 30 samples falls from 28.1 to 13.3 mV worst, but the stretch row (10 mV) is still missed. The two chains' currents differ by 0.07 pA sigma, which gives only 1 mV across 14.7 GOhm. The spread comes from the chains' resistance mismatch times the drop (sigma 6.8 mV of shift difference), mostly from the threshold mismatch of the follower and the element halves, which are kept narrow for noise. Larger level-shift diodes, or a larger follower if its gate-bulk area on m can be afforded in noise, are the next step.
+The offset over 30 samples falls from 28.1 to 13.3 mV worst, but the stretch row (10 mV) is still missed. The two chains' currents differ by 0.07 pA sigma, which gives only 1 mV across 14.7 GOhm. The spread comes from the chains' resistance mismatch times the drop (sigma 6.8 mV of shift difference), mostly from the threshold mismatch of the follower and the element halves, which are kept narrow for noise. In a single-chain .noise deck at ff with 8.6 pA of gate current, a follower of two 0.3u/3.6u fingers with level-shift diodes of eight 0.3u/2.6u fingers (four times the gate area each, so half the threshold sigma) raised the chain's noise current at the input node from 2.26 to 2.97 fA/rtHz, about 37 against 28 nV/rtHz of pseudo-resistor share at ff. The larger diodes alone left it at 2.28 fA/rtHz and cut the per-element threshold spread by about a tenth, which is the cheaper next step.
 
 The stage-1 tail bypass (gate on vcm) sees the pair's gates 85 to 92 mV above vcm and so carries more of the tail current than with the sinks; its noise falls in the tail group (5.9 nV/rtHz at tt, 6.7 at ff). The chains and their bias draw 40 nA at tt (two chains) plus 1 nA for the shared source diode, well under 0.1 uA, and the supply current rises from 6.69 to 6.715 uA. The supply stretch row (6 uA) stays missed.
 
