@@ -4,7 +4,7 @@ Each input node (xp, xn) is tied to the opposite output by a chain of ten pseudo
 
 ## Circuit
 
-An element is today's back-to-back pair in its own well at m, whose gate g is held below m by a follower (XM3) and two level-shift diodes (XM6, XM7), so that its saturation current I0 follows I9^2/I3 of the translinear loop. The chain has R = 2 N Ut / I0 and carries at most I0. From the pr bench's drops, I0 is about 32 pA at ss, 38 pA at tt and 55 pA at ff, against an in-circuit gate current of 6.3 pA at tt, so the elements run at a small fraction of their range and the drop stays close to Ig R.
+An element is a back-to-back pair in its own well at m, whose gate g is held below m by a follower (XM3) and two level-shift diodes (XM6, XM7), so that its saturation current I0 follows I9^2/I3 of the translinear loop. The chain has R = 2 N Ut / I0 and carries at most I0. From the pr bench's drops, I0 is about 32 pA at ss, 38 pA at tt and 55 pA at ff, against an in-circuit gate current of 6.3 pA at tt, so the elements run at a small fraction of their range and the drop stays close to Ig R.
 
 | Cell | Device | Size | Reason |
 |---|---|---|---|
@@ -65,10 +65,10 @@ Every operating point was reached at every corner and at the crossing. In the 30
 
 The shift is 85 to 92 mV at tt, ff and the crossing and 46 mV at ss, far below the 0.1 to 0.3 V that the block bench suggests. In the amplifier the chain carries 6.3 pA at tt and 8.6 pA at ff, against 9.4 and 23.2 pA from the pr bench's input device. The extracted fingers leak about 18 % less, and the pair's gate current falls as the gate rises above the drain, which is what the shift itself does (gate near 0.54 V, d1 near 0.27 V). The tail keeps 187 mV at ss, 60 mV less than with the sinks, and 296 mV at the crossing, 173 mV less. Both are well above the 100 mV at which the decks now refuse a state.
 
-The lower band edge rises with the chain's lower resistance, to 68 Hz at ff and 72.5 Hz at the crossing, under the 75 Hz target with little margin. The noise improves at every corner because the sinks' shot noise is gone and the shared source line is common mode. The pseudo-resistor share at ff is 28.2 nV/rtHz against 52.5 for the sinks and chain before.
+The lower band edge rises with the chain's lower resistance, to 68 Hz at ff and 72.5 Hz at the crossing, under the 75 Hz target with little margin. The noise improves at every corner because the sinks' shot noise is gone and the shared source line is common mode. The pseudo-resistor share at ff is 28.2 nV/rtHz against 52.5 for chains and sinks in the last breakdown recorded with the sinks (doc/attempts/noise_10k.md).
 
 The offset over 30 samples falls from 28.1 to 13.3 mV worst, but the stretch row (10 mV) is still missed. The two chains' currents differ by 0.07 pA sigma, which gives only 1 mV across 14.7 GOhm. The spread comes from the chains' resistance mismatch times the drop (sigma 6.8 mV of shift difference), mostly from the threshold mismatch of the follower and the element halves, which are kept narrow for noise. In a single-chain .noise deck at ff with 8.6 pA of gate current, a follower of two 0.3u/3.6u fingers with level-shift diodes of eight 0.3u/2.6u fingers (four times the gate area each, so half the threshold sigma) raised the chain's noise current at the input node from 2.26 to 2.97 fA/rtHz, about 37 against 28 nV/rtHz of pseudo-resistor share at ff. The larger diodes alone left it at 2.28 fA/rtHz and cut the per-element threshold spread by about a tenth, which is the cheaper next step.
 
-The stage-1 tail bypass (gate on vcm) sees the pair's gates 85 to 92 mV above vcm and so carries more of the tail current than with the sinks; its noise falls in the tail group (5.9 nV/rtHz at tt, 6.7 at ff). The chains and their bias draw 40 nA at tt (two chains) plus 1 nA for the shared source diode, well under 0.1 uA, and the supply current rises from 6.69 to 6.715 uA. The supply stretch row (6 uA) stays missed.
+The stage-1 tail bypass (gate on vcm) sees the pair's gates 85 to 92 mV above vcm and so carries more of the tail current than with the sinks. Its noise falls in the tail group (5.9 nV/rtHz at tt, 6.7 at ff). The chains and their bias draw 40 nA at tt (two chains) plus 1 nA for the shared source diode, well under 0.1 uA, and the supply current rises from 6.69 to 6.715 uA. The supply stretch row (6 uA) stays missed.
 
 Not run for this record: loop_dm, loop_cm, thd, olgain and the model bench, the crossings other than ff at 1.08 V and 70 C, full-scale DC input, and a full `signoff run`.
