@@ -48,9 +48,16 @@ if drift_p_mv > 2 or drift_n_mv > 2
   echo "Error: input nodes still move by more than 2 mV in 50 ms from the operating point"
 end
 let shift_mv = 1000 * shift_p[0]
+let shift_n_mv = 1000 * shift_n[0]
 let outp_v = v(outp)[0]
 let outn_v = v(outn)[0]
-print shift_mv outp_v outn_v
+
+* stage-1 tail headroom, under the tail's name in the extracted core
+let tail_vds_mv = 1000 * (v(vdd)[0] - v(xdut.xcore.x1_tail)[0])
+print shift_mv shift_n_mv outp_v outn_v tail_vds_mv
+if tail_vds_mv < 100
+  echo "Error: stage-1 tail under 100 mV of drain-source voltage"
+end
 
 * band
 ac dec 40 1 10meg

@@ -109,3 +109,19 @@ The closed bench's 500 ms transient operating point takes about 10 minutes at tt
 ## The closed bench on the held operating point
 
 The closed bench's free 500 ms settle took 10 to 11 minutes a corner, twice the held settle of the loop benches, and the model bench ran it twice more at each corner. The closed bench now reaches its operating point by the loop benches' path (500 ms with the outputs held at vcm, then Newton from every pA node of that state with the outputs released). On the same circuit the held path took 4.5 to 5 minutes a corner and gave, against the free settle, shifts of -30.18, -12.40 and -86.50 mV (free -30.92, -12.1 and -86.4), f_low 38.67, 41.41 and 51.26 Hz (free 38.66, 41.41 and 51.27) and f_high 126.2, 124.6 and 124.4 kHz (free 126.2, 124.6 and 124.4) at tt, ss and ff, with every drift under 0.9 mV in the 50 ms after the operating point (`signoff sim signoff/telota.toml closed --corner tt,ss,ff` on copies of both decks).
+
+## Bias-line check with lv element sinks
+
+With the element sinks on sg13_lv_nmos, the pr bench refused its operating point at ff, because the vpr diode carried 1.4 % less than its 3.35 nA feed (`signoff sim signoff/telota.toml pr --corner ff`). The difference is gate current: each 0.3u/80u sink stack draws about 3.7 pA from vpr at Vgs = 0.09 V, 70 C, against well under 1 pA for the thick-oxide sinks. The bench now allows 5 % between the diode and its feed, which still refuses a transient operating point left charging.
+
+## Chain resistance low at ss
+
+The first sink-free chain (element halves 0.3u/1.1u, follower 0.3u/3u, level-shift diodes 0.6u/0.4u) gave 9.98 GOhm at ss, 13.4 at tt and 15.6 at ff on the pr bench, so the 12 GOhm floor was missed at ss and closed.f_low_hz read 70.6 Hz there. The resistance follows Ut, and the short element halves put the loop's I0 highest at ss. With 2.2 um halves I0 moved far less with temperature, and the present sizes give 15.0, 14.7 and 12.6 GOhm at ss, tt and ff.
+
+## Pseudo-resistor noise from a shared source line
+
+With the element sources of each chain fed from a diode of its own in telota_pr and the element halves widened to two 0.3u/2.2u fingers against mismatch, the noise bench read 108.7 nV/rtHz at ff, of which 61.9 came from the pseudo-resistors (`signoff sim signoff/telota.toml noise --corner ff`). The chain-local source diode and its sink gave 48 of them. Their noise moved the y and g nodes of all ten elements of a chain together, and the gate-bulk area of the halves carried it into the well at m and so along the chain to the input node. A single-chain .noise deck with 8.6 pA of gate current put 11.7 % of a current injected at the source line into the input node at 10 kHz. One diode in telota_bias now feeds the element sources of both chains, so its noise is common mode, and the halves went back to one narrow finger. The same deck then read 2.26 fA/rtHz at the input node from each chain against 5.0 before.
+
+## Differential wander in the settled mismatch samples
+
+With the chains carrying the whole gate current, sample 25 of the 30 tt samples failed the 0.1 mV drift check of the mismatch bench at 0.117 mV over the last 50 ms, and six others read 0.06 to 0.10 mV (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). Runs of samples 20 and 25 to 900 and 1200 ms showed no trend. The difference of the outputs wanders by 0.1 to 0.2 mV peak to peak around its settled value, while xp - xn and the output common mode hold to 0.1 and 0.4 uV. The chain currents wander by about 6 fA with it (correlation 0.997), which is the gate current of the pair computed to about 1e-3 in the transient, times the chain's 14.7 GOhm. A chain fed by an ideal source holds its input node to 0.2 uV, and fed by the pair device it wanders by 10 uV, with reltol 1e-4, 2e-5 or 2e-6 alike. Tighter tolerances did not remove it in the amplifier (reltol 2e-5 and 5e-6, chgtol 1e-20, abstol 1e-14, gear), and abstol 1e-15 stopped the transient at 22 us with "timestep too small". The bench is left as it was, so the drift check still refuses a sample whose jitter exceeds 0.1 mV.
