@@ -6,6 +6,12 @@ singular where 1 + T = 0. A loop that is negative and real at low frequency
 feeds back positively. Its phase is counted from -180 deg, so its margin is
 minus the lag at the crossing, and its gain margin at DC is -20 log |T(0)|.
 
+The sign is judged from the phase at the lowest frequency, which may already
+lag. A negative-feedback loop lies between 90 deg of lead and 180 deg of lag
+there (two poles below the data take it past -90 deg), and a positive-feedback
+loop within 90 deg of lag of -180 deg, so a phase between 90 and 180 deg means
+positive feedback. Exactly 90 deg has no sign.
+
 Tian's probe is a zero-volt source in series with the loop and a zero-amp
 source into the node at its positive terminal:
 
@@ -88,9 +94,9 @@ def margins(frequency, loop_gain):
     if np.any(loop_gain == 0):
         raise ValueError("loop gain is zero at some frequency")
     first = loop_gain[0]
-    if first.real == 0:
+    if first.real == 0 and first.imag > 0:
         raise ValueError(f"loop gain at {frequency[0]:g} Hz is {first:.4g}, with no sign to judge the feedback by")
-    positive_feedback = first.real < 0
+    positive_feedback = first.real < 0 and first.imag >= 0
 
     log_f = np.log(frequency)
     log_magnitude = np.log(np.abs(loop_gain))

@@ -40,6 +40,41 @@ def test_negated_loop_has_negative_margin():
     assert result.gm_db == pytest.approx(-60.0, abs=0.01)
 
 
+# T = A0 (1 + s/z) / (1 + s/p)^2, A0 = 1e6, p at 0.1 Hz, z at 100 Hz: negative feedback that lags 168 deg
+# at 1 Hz; |T| = 1 solves u^2/p^4 + (2/p^2 - A0^2/z^2) u + 1 - A0^2 = 0 in u = f^2, fc = 127.202 Hz, and
+# PM = 180 - 2 atan(fc/p) + atan(fc/z) = 51.917 deg; the phase never reaches -180 deg
+LOW_POLES_FC = 127.2019
+LOW_POLES_PM = 51.9174
+
+
+def low_poles(frequency):
+    s = 2j * np.pi * frequency
+    return 1e6 * (1 + s / (2 * np.pi * 100)) / (1 + s / (2 * np.pi * 0.1)) ** 2
+
+
+def test_loop_lagging_past_90_deg_at_first_point():
+    frequency = np.logspace(0, 8, 401)
+    result = pm.margins(frequency, low_poles(frequency))
+    assert result.pm_deg == pytest.approx(LOW_POLES_PM, abs=0.5)
+    assert result.fc_hz == pytest.approx(LOW_POLES_FC, rel=0.01)
+    assert result.gm_db == math.inf
+    assert result.phase_crossings == []
+
+
+# first phase 100 deg: positive feedback counted from -180 deg, so the crossing at 10^1.5 Hz sits at
+# -280 deg and GM = -40 dB at DC; first phase -100 deg: negative feedback, PM = 60 deg and no GM
+@pytest.mark.parametrize("phase, worst_pm, worst_gm", [
+    ([100, 90, 70, 50, 30], -100.0, -40.0),
+    ([-100, -110, -130, -150, -170], 60.0, math.inf),
+])
+def test_sign_from_first_phase(phase, worst_pm, worst_gm):
+    frequency, loop = from_points([40, 20, -20, -30, -40], phase)
+    result = pm.margins(frequency, loop)
+    assert result.pm_deg == pytest.approx(worst_pm, abs=1e-6)
+    assert result.fc_hz == pytest.approx(10 ** 1.5, rel=1e-9)
+    assert result.gm_db == pytest.approx(worst_gm, abs=1e-6)
+
+
 def test_negated_loop_below_unity_raises():
     frequency = np.logspace(0, 8, 401)
     with pytest.raises(ValueError, match="never crosses"):
@@ -52,6 +87,15 @@ def test_loop_without_sign_raises():
     loop[0] = 1j * abs(loop[0])
     with pytest.raises(ValueError, match="no sign"):
         pm.margins(frequency, loop)
+
+
+def test_negative_real_first_point_is_positive_feedback():
+    frequency = np.logspace(0, 8, 401)
+    loop = -two_pole(frequency)
+    loop[0] = -abs(loop[0])
+    result = pm.margins(frequency, loop)
+    assert result.gm_db == pytest.approx(-60.0, abs=0.01)
+    assert result.pm_deg == pytest.approx(TWO_POLE_PM - 180.0, abs=0.5)
 
 
 def test_three_pole_gain_margin():
@@ -188,6 +232,15 @@ def test_cli_tian_with_tag():
     assert set(values) == {"pm_reset_deg", "fc_reset_hz", "gm_reset_db"}
     assert values["pm_reset_deg"] == pytest.approx(TWO_POLE_PM, abs=0.5)
     assert values["fc_reset_hz"] == pytest.approx(TWO_POLE_FC, rel=0.01)
+
+
+def test_cli_loop_lagging_at_first_point():
+    completed = run_cli(CASES / "loop_low_poles.txt")
+    assert completed.returncode == 0, completed.stderr
+    values = parse(completed.stdout)
+    assert values["pm_deg"] == pytest.approx(LOW_POLES_PM, abs=0.5)
+    assert values["fc_hz"] == pytest.approx(LOW_POLES_FC, rel=0.01)
+    assert values["gm_db"] == math.inf
 
 
 @pytest.mark.parametrize("arguments", [

@@ -29,7 +29,8 @@ rows = [" ".join("%.10e" % value for value in row) for row in np.column_stack([t
 (HERE / "thd_garbled.txt").write_text("\n".join([STAMP] + rows[:40] + ["ngspice stopped here"] + rows[40:]) + "\n")
 (HERE / "thd_empty.txt").write_text(STAMP + "\n")
 
-# loop gain: A0 = 1000, poles at 100 Hz and 300 kHz
+# loop gain: A0 = 1000, poles at 100 Hz and 300 kHz, and a negative-feedback loop
+# with a double pole at 0.1 Hz and a zero at 100 Hz, which lags 168 deg at 1 Hz
 frequency = np.logspace(0, 8, 161)
 s = 2j * np.pi * frequency
 loop = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)))
@@ -37,6 +38,8 @@ write("loop_two_pole.txt", np.column_stack([frequency, loop.real, loop.imag]))
 low = frequency[frequency <= 100]
 flat = 1000 / (1 + 2j * np.pi * low / (2 * np.pi * 1.0))
 write("loop_no_crossing.txt", np.column_stack([low, flat.real, flat.imag]))
+lagging = 1e6 * (1 + s / (2 * np.pi * 100)) / (1 + s / (2 * np.pi * 0.1)) ** 2
+write("loop_low_poles.txt", np.column_stack([frequency, lagging.real, lagging.imag]))
 rows = ["%.10e %.10e %.10e" % row for row in zip(frequency, loop.real, loop.imag)]
 rows[50] = "%.10e %.10e" % (frequency[50], loop.real[50])
 (HERE / "loop_garbled.txt").write_text("\n".join([STAMP] + rows) + "\n")
