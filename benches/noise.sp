@@ -40,6 +40,18 @@ write noise_devices.raw
 noise v(outp, outn) Vs dec 10 1 1meg
 setplot noise3
 wrdata noise_density.dat inoise_spectrum onoise_spectrum
+
+* differential output noise, integrated over the band and up to 10 MHz, with the
+* excess that a sampler without an anti-alias filter folds into the band
+* The band runs on a linear grid, because a decade grid stops short of 20 kHz.
+noise v(outp, outn) Vs lin 200 100 20k
+let onoise_20k_uv = onoise_total * 1e6
+print onoise_20k_uv
+set band = $&onoise_20k_uv
+noise v(outp, outn) Vs dec 20 100 10meg
+let onoise_10meg_uv = onoise_total * 1e6
+let onoise_excess_db = db(onoise_10meg_uv / $band)
+print onoise_10meg_uv onoise_excess_db
 .endc
 
 .end
