@@ -298,8 +298,10 @@ def draw_capacitor(name, x, y, channel):
     stack(bottom_x, y - 1.8, "metal2", "metal5")
     add_terminal(channel, plate_bottom, bottom_x, y - 1.8)
 
+    # The kit's PCell insets the top plate by up to 0.55 um on small capacitors, so the
+    # stub runs 1.5 um into the plate.
     top_x = x + width * 0.75
-    box("topmetal1", top_x - 1.0, y - 3.0, top_x + 1.0, y + 0.5)
+    box("topmetal1", top_x - 1.0, y - 3.0, top_x + 1.0, y + 1.5)
     box("metal5", top_x - 0.7, y - 3.2, top_x + 0.7, y - 1.3)
     box("topvia1", top_x - 0.21, y - 2.01, top_x + 0.21, y - 1.59)
     stack(top_x, y - 2.8, "metal2", "metal5")
