@@ -271,6 +271,12 @@ Rmn inm in 1
 Vacp acp 0 dc 0 ac 0.5
 Vacn acn 0 dc 0 ac 0.5 180
 
+* Newton from zero misses the servo's balance on some drawings of the core, and the
+* transient op that ngspice falls back to leaves the inductors unsettled, so the
+* ports start at vcm and Newton gets the iterations that the loop benches give it.
+.nodeset v(op)={{vcm}} v(on)={{vcm}} v(ip)={{vcm}} v(in)={{vcm}}
+.options itl1=3000
+
 .control
 op
 let vc = v(vcm)
@@ -311,6 +317,11 @@ XCLn on vss cap_cmim w=25.77u l=25.77u
 Vdiff d 0 0
 Bip ip 0 v = v(vcm) + v(d) / 2
 Bin in 0 v = v(vcm) - v(d) / 2
+
+* the sweep starts with op low and on high, where Newton otherwise meets a singular
+* matrix at the DDA's resistor bars on some drawings
+.nodeset v(op)=0 v(on)={{vdd}}
+.options itl1=3000
 
 .control
 dc vdiff -0.3 0.3 0.005

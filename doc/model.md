@@ -28,11 +28,11 @@ Each input pin carries cin to vss and sources the gate current ig into its node.
 | vout_max, vout_min | V | highest and lowest output of either side | open-loop DC sweep of +-0.3 V |
 | idd | A | supply current of the core | operating point |
 
-The second pole and the zero are effective values. The core's nulling resistor puts a zero near 200 kHz, and further poles lie above 1 MHz, where the loop gain of the amplifier is below one. The fit therefore stops at 500 kHz, just above the closed-loop crossover, and the model falls at 20 dB a decade above its second pole, so it stays stable at any feedback factor.
+The second pole and the zero are effective values. The core's nulling resistor puts a zero near 280 kHz, and further poles lie above 1 MHz, where the loop gain of the amplifier is below one. The fit therefore stops at 500 kHz, just above the closed-loop crossover, and the model falls at 20 dB a decade above its second pole, so it stays stable at any feedback factor.
 
 ## Model bench
 
-The model bench (`python3 -m telota.model`) runs at each corner on the netlist that the sign-off supplies, with telota_core extracted. It fits the core and its bias alone, loaded as in the amplifier with 1 pF, the 30 fF wire estimate and Cf on each output, with the DC servo of the olgain bench. It then runs the deck of benches/closed.sp twice, once with the transistor core and once with the model, and takes the upper -3 dB frequency of each from its response. Both closed loops come from the same 500 ms transient operating point and the same drift check as the closed bench, and any error line of either run fails the bench.
+The model bench (`python3 -m telota.model`) runs at each corner on the netlist that the sign-off supplies, with telota_core extracted. It fits the core and its bias alone, loaded as in the amplifier with 1 pF, the 30 fF wire estimate and Cf on each output, with the DC servo of the olgain bench. On some drawings of the core Newton from zero misses that operating point, and the transient op that ngspice falls back to leaves the servo unsettled, so the fit deck sets nodesets of vcm on the four ports, the swing sweep sets nodesets for its first point (op low, on high), and both give Newton 3000 iterations. It then runs the deck of benches/closed.sp twice, once with the transistor core and once with the model, and takes the upper -3 dB frequency of each from its response. Both closed loops come from the same 500 ms transient operating point and the same drift check as the closed bench, and any error line of either run fails the bench.
 
 | Figure | Meaning |
 |---|---|
