@@ -10,11 +10,11 @@ XM6p op vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=8 ; 0.8 uA, eight vbp units, IC 1
 XM6n on vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=8 ; same as XM6p
 
 * miller compensation, bottom plate on the output
-XCcp zp op cap_cmim w=44.7u l=44.7u ; 3.0 pF, crossover beta gm1 / (2 pi Cc) near 100 kHz
-XCcn zn on cap_cmim w=44.7u l=44.7u ; same as XCcp
+XCcp zp op cap_cmim w=63.2u l=63.2u ; 6.0 pF, with Rz sets the closed-loop shelf above the band against the reset-mode margin
+XCcn zn on cap_cmim w=63.2u l=63.2u ; same as XCcp
 
 * nulling resistor between cc and d1, where the node is quiet
-XMzp zp vrz d1p vss sg13_lv_nmos w=0.7u l=2u ; triode, 307 kOhm (3.9 / gm5) from the vrz replica stack, sets the zero near the output pole in reset
-XMzn zn vrz d1n vss sg13_lv_nmos w=0.7u l=2u ; same as XMzp
+XMzp zp vrz d1p vss sg13_lv_nmos w=1.3u l=2u ; triode, about 165 kOhm (2.1 / gm5) from the vrz replica stack
+XMzn zn vrz d1n vss sg13_lv_nmos w=1.3u l=2u ; same as XMzp
 
 .ends telota_stage2

@@ -21,7 +21,9 @@ MISMATCH = {"nmos": 3.9e-3, "pmos": 2.2e-3}
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 40e-18
 
-RZ_GM_PRODUCT = 2.5
+# Rz gm5 on the triode estimate, lowered from the plan's 2.5 with a larger Cc to lower the
+# closed-loop shelf above the band as far as the reset-mode margin allows (doc/failures.md)
+RZ_GM_PRODUCT = 1.8
 LOAD_CAPACITANCE = 1e-12
 BETA = 0.074
 
@@ -173,7 +175,7 @@ STAGE2 = pair_of([
     copy("XM5p", "op d1p vss vss", "load", 0.8e-6, "common source, load fingers, so d1 tracks cmc"),
     copy("XM6p", "op vbp vdd vdd", "vbp", 0.8e-6, "stage-2 load"),
     Target("XCcp", "zp op", "cap_cmim", "Miller capacitor, bottom plate on the output",
-           capacitance=3.0e-12),
+           capacitance=6.0e-12),
     Target("XMzp", "zp vrz d1p vss", "sg13_lv_nmos", "nulling resistor in triode, gate from the vrz "
            "replica stack", l=2.0, finger_w=0.1, triode=True),
 ])

@@ -21,9 +21,6 @@ TT = {"corner": "tt", "vdd_v": 1.2, "temperature_c": 27.0,
 
 # devices whose size in cir/ departs from what make size gives at tt
 DIFFERENCES = {
-    ("telota_stage2", "XMzp"): "cir keeps the 0.7 um chosen before M5 became four 1u/8u load fingers, which "
-                               "is 3.3/gm5 on the triode estimate and 307 kOhm (3.9/gm5) in the tt device table",
-    ("telota_stage2", "XMzn"): "same as XMzp",
     ("telota_bias", "XM6"): "cir keeps the 0.4 um (IC 10) chosen for the first M5 at IC 9; M5 now runs at "
                             "IC 8, whose density asks 0.5 um, so zbottom sits about 14 mV above d1",
 }
@@ -113,7 +110,7 @@ def test_pair_follows_ispec(tmp_path):
 def test_nulling_resistor(process):
     line = next(line for line in size.size(process) if line.startswith("XMzp"))
     product = float(re.search(r"= ([\d.]+)/gm5", line).group(1))
-    assert product == pytest.approx(2.5, abs=0.15)
+    assert product == pytest.approx(size.RZ_GM_PRODUCT, abs=0.15)
 
 
 def test_family_refuses_a_part_finger(process):
