@@ -84,7 +84,7 @@ The input node is the open part of the design. Its DC level rests on the balance
 | cir/telota.spice | top cell: Cin (ten 200 fF units a side), Cf, two telota_pr, telota_core, telota_bias and the estimated wire loads. telota_loop keeps the OTA outputs apart from the outputs, so that a bench can break both loops there. |
 | cir/telota_core.spice | stage 1, stage 2 and the DDA wired together |
 | cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.6 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
-| cir/telota_stage2.spice | NMOS common source at 0.8 uA, PMOS loads, 3 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
+| cir/telota_stage2.spice | NMOS common source at 0.8 uA, PMOS loads, 6 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
 | cir/telota_cmfb.spice | two PMOS pairs on split tails of 0.4 uA with 0.65 MOhm rhigh degeneration, sense drains into a four-finger cmc diode, reference drains to vss |
 | cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, pseudo-resistor bias and the gate-current replica |
 | cir/telota_pr.spice | eight back-to-back pseudo-resistor elements with level-shifted gates, the gate-current sink and the reset switch |
@@ -110,7 +110,7 @@ Every drain and gate is brought up to Metal2 and goes on a vertical stub to its 
 
 | Figure (signoff/telota_core.toml) | Value |
 |---|---|
-| Area (telota_core.area_um2) | printed by the run, 27,189 um2 at this commit |
+| Area (telota_core.area_um2) | printed by the run, 30,227 um2 at this commit |
 | DRC, kit's deck | no errors |
 | LVS | match |
 | Planted fault pair_dummy_on_signal | caught by LVS |
@@ -157,10 +157,10 @@ Each fault is a patch in tests/faults that the sign-off applies to a copy of the
 | Fault | Slip | Caught by |
 |---|---|---|
 | cmfb_polarity | the DDA's sense and reference inputs exchanged, so the common-mode loop turns positive | pm_cm (loop_cm) |
-| miller_node | the nulling device of the Miller capacitor on op returned to d1n | pm_dm (loop_dm) |
+| miller_cap_area | both Miller capacitors drawn at a tenth of their area (0.6 pF), which moves the model's fitted poles | pm_cm (loop_cm) |
 | pair_dummy_on_signal | the last dummy of the input pair wired as a finger of XM1p | LVS of telota_core |
 
-On patched copies at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --corner tt` gave pm_cm = -66.5 deg under cmfb_polarity (115.1 deg without it), and `signoff sim signoff/telota.toml loop_dm --corner tt` gave pm_dm = 9.6 deg under miller_node (120.6 deg without it).
+On a patched copy at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --corner tt` gave pm_cm = -66.5 deg under cmfb_polarity (115.1 deg without it). miller_cap_area is the Miller-node fault whose core the model bench still fits, and doc/failures.md gives its model figures with and without it at every corner.
 
 ## Documents
 
