@@ -174,27 +174,47 @@ These rows came from fitting the Verilog-A model to the extracted core, planting
      - Fix, or what is open
      - Covered by
    * - M1
-     - The plan puts the output pole above 3 MHz, but the fitted core has a left-half-plane zero near 211 kHz from the nulling resistor and its second pole near 827 kHz, close to the differential crossover.
+     - The plan puts the output pole above 3 MHz, but the fitted core has a left-half-plane zero near 282 kHz from the nulling resistor and its second pole near 889 kHz, within a decade of the differential crossover.
      - minor
-     - No change. The zero gives the 120 deg margin, and the model carries both.
+     - No change. The zero gives the 101 deg margin, and the model carries both.
      - model.fz and model.fp2 at every corner (doc/model.md).
    * - M2
      - A loop of the wrong sign latches in a transient, so its bench gave no margin and a polarity slip went uncaught.
      - serious
      - loop_dm, loop_cm and noise take their operating point from Newton after a held settle, and telota/pm.py counts a positive-feedback loop's phase from -180 deg.
-     - The faults cmfb_polarity (pm_cm -66.5 deg at tt) and miller_node (pm_dm 9.6 deg at tt), tests/test_pm.py.
+     - The fault cmfb_polarity (pm_cm -66.5 deg at tt), and tests/test_pm.py, which also reads a negative-feedback loop that lags 168 deg at its first point without giving it a DC gain margin.
    * - M3
-     - The Miller-node slip makes the core's response leave two-pole form, so the model bench gives no figure under it.
+     - The first Miller-node slip (nulling device on d1n) made the core's response leave two-pole form, so the model bench gave no figure under it.
      - minor
-     - Open, listed in signoff/pending (miller_model_figure).
-     - doc/failures.md, Miller-node fault.
+     - The planted Miller-node slip is now both Miller capacitors at a tenth of their area. It fails pm_cm, and the model bench fits the faulty core, whose dominant pole moves from 295 Hz to 2577 Hz at tt.
+     - The fault miller_cap_area, and the model figures with and without it at every corner in doc/failures.md, Miller-node fault.
    * - M4
-     - The nulling resistor measures 307 kOhm (3.9/gm5) against the plan's 2.5/gm5, and the vrz bottom diode runs at IC 10 against M5's 8.
+     - The nulling resistor measured 307 kOhm (3.9/gm5) against the plan's 2.5/gm5, and the vrz bottom diode runs at IC 10 against M5's 8.
      - minor
-     - Kept, because the reset-mode margin and pm_dm hold. make size lists both departures.
+     - The nulling resistor's target is now 1.8/gm5 on the triode estimate (1.3 um, 164 kOhm or 2.1/gm5 in the tt device table), with 6 pF Miller capacitors, for the shelf of D6. make size gives it, and lists the bottom diode as the one departure.
      - tests/test_size.py.
    * - M5
      - THD at 0.8 Vpp is not set by the core. The model in the same loop gives -73.5, -70.2 and -78.0 dB against -73.6, -70.2 and -77.9 dB on transistors (tt, ss, ff), so the pseudo-resistors and capacitors that stay on transistors dominate.
      - minor
      - No change needed at 0.8 Vpp. doc/linearity.md records the model's THD up to 1 Vpp.
      - make linearity.
+
+Review of the plan after the specification
+------------------------------------------
+
+A later reading of the landed closed-loop response gave this row. Figures are from `signoff sim` runs on the extracted core at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or what is open
+     - Covered by
+   * - D6
+     - The closed-loop gain fell from 20 dB to a shelf near 13 dB from about 300 kHz to 2 MHz at every corner, because the loop gain flattened near -3 dB above the nulling zero. The 1 pF sampler on each output folds that band into its own.
+     - serious
+     - The noise bench prints the differential output noise from 100 Hz to 20 kHz and to 10 MHz, and the project's row output_noise_excess holds their ratio to 3 dB. The nulling devices went from 0.7 to 1.3 um and the Miller capacitors from 3 to 6 pF, which lowers the closed-loop gain at 1 MHz from 13.4 to 6.6 dB at tt, with f_high at 70.5 kHz (doc/failures.md, closed-loop shelf).
+     - noise.onoise_excess_db at every corner: 2.03, 2.77 and 1.10 dB at tt, ss and ff, from 335, 241 and 560 uV rms to 20 kHz and 423, 331 and 635 uV rms to 10 MHz. loop_dm.pm_reset_deg: 59.6, 53.9 and 63.6 deg.

@@ -98,6 +98,50 @@ The loop benches and the noise bench now reach their operating point in two step
 
 ## Miller-node fault
 
-The planted slip returns the nulling device of the Miller capacitor on op to d1n, the other half's first-stage output, instead of d1p. The differential loop then sees the capacitor as positive feedback across the second stage, and pm_dm falls from 120.6 to 9.6 deg at tt, with the reset-mode margin at -8.4 deg (`signoff sim signoff/telota.toml loop_dm --corner tt` on a patched copy with the layout redrawn). In the first sign-off run with the fault, pm_dm read 18.1 deg at ss, but at ff Newton met a singular matrix at a junction of the DDA's rhigh bars, ngspice fell back to its transient op and stopped, and the row got no value there, so the fault did not count as caught. With gmin stepping allowed behind Newton, the ff run lands 2.2 mV of input-node shift from the held state and reads -13.4 deg. The operating point does not move, because the slip touches only a capacitor path. The fault is caught by pm_dm. Before the loop benches took their operating point from Newton, the ringing loop would have left its transient unsettled and the run without a value.
+The first planted slip returned the nulling device of the Miller capacitor on op to d1n, the other half's first-stage output, instead of d1p. The differential loop then sees the capacitor as positive feedback across the second stage, and pm_dm fell from 120.6 to 9.6 deg at tt, with the reset-mode margin at -8.4 deg (`signoff sim signoff/telota.toml loop_dm --corner tt` on a patched copy with the layout redrawn). In the first sign-off run with the fault, pm_dm read 18.1 deg at ss, but at ff Newton met a singular matrix at a junction of the DDA's rhigh bars, ngspice fell back to its transient op and stopped, and the row got no value there, so the fault did not count as caught. With gmin stepping allowed behind Newton, the ff run lands 2.2 mV of input-node shift from the held state and reads -13.4 deg. The operating point does not move, because the slip touches only a capacitor path. Before the loop benches took their operating point from Newton, the ringing loop would have left its transient unsettled and the run without a value.
 
-The model bench does not carry this fault into a figure. The faulty core's differential response is no longer of two-pole form (3513 at DC, 103 at 100 kHz, then flat between 32 and 39 from 300 kHz to 1 MHz), so the fit returns a right-half-plane pole, and the fit deck's operating point meets a singular matrix at two rhigh junctions of the DDA before gmin stepping converges. The bench therefore stops with no value (`signoff sim signoff/telota.toml model --corner tt` on a patched copy). A second slip, the Miller capacitors' bottom plates moved from the nulling devices to d1p and d1n, left pm_dm at 69.1 deg and so failed no locked row, although the reset-mode margin fell to -8.4 deg. The missing model figure is listed in signoff/pending.
+That slip moved no figure of the model bench. The faulty core's differential response is no longer of two-pole form (3513 at DC, 103 at 100 kHz, then flat between 32 and 39 from 300 kHz to 1 MHz), so the fit returned a right-half-plane pole and the bench stopped with no value (`signoff sim signoff/telota.toml model --corner tt` on a patched copy). A second slip, the Miller capacitors' bottom plates moved from the nulling devices to d1p and d1n, left pm_dm at 69.1 deg and so failed no locked row, although the reset-mode margin fell to -8.4 deg.
+
+Four slips at the Miller node were then compared on the scratch sweep of the extracted core described under the closed-loop shelf, and by the model's fit deck on the extracted core. With the nulling devices' gates on vdd, on the first sizes, the fitted zero moved into the right half-plane (-767 kHz at tt), but the only locked row missed was pm_cm at ff (42.2 deg), and the layout generator did not draw that gate connection (LVS). With the nulling devices drawn 20 um long in place of 2 um, pm_dm fell to 51.7 and pm_cm to 15.0 deg at tt, but the core's response peaks near 600 kHz, so the fit found no pair of real poles. With the Miller capacitors at a quarter or a fifth of their area on the adopted sizes, pm_dm stayed at 88 and 83 deg and pm_cm at 75 and 68 deg at tt, so no locked row failed. With the capacitors at a tenth of their area, pm_cm fails at every corner and the response keeps its two-pole form. The first drawing of that slip left the capacitors' top plates open, because the kit's PCell insets the TopMetal1 plate by 0.55 um on a 20 um capacitor and the layout generator's stub stopped 0.5 um above the plate's edge (LVS: zp and zn unmatched, DRC TM1.b). The stub now runs 1.5 um into the plate, and the drawn slip passes DRC and LVS.
+
+The planted fault miller_cap_area draws both Miller capacitors at a tenth of their area (20 um sides, 0.6 pF against 6.0 pF). The model bench fits the faulty core and moves its dominant pole by a factor of about 9 and its zero out of the band. The rows below come from `signoff sim signoff/telota.toml model --corner CORNER` on the checkout and on a copy with the patch applied and `make layout model` run.
+
+| Corner | fp1, clean / fault | fp2, clean / fault | fz, clean / fault | f_high of the transistors, clean / fault | bw_err_pct, clean / fault |
+|---|---|---|---|---|---|
+| tt | 295.1 Hz / 2577 Hz | 889 kHz / 1.307 MHz | 282 kHz / 108 MHz | 70.5 kHz / 959 kHz | 0.81 / 1.15 |
+| ss | 266.5 Hz / 2351 Hz | 887 kHz / 1.262 MHz | 324 kHz / 96 MHz | 71.4 kHz / 963 kHz | 0.69 / 1.25 |
+| ff | 335.7 Hz / 2888 Hz | 840 kHz / 1.277 MHz | 252 kHz / 20 GHz | 68.1 kHz / 922 kHz | 0.83 / 0.82 |
+
+The slip is caught by pm_cm (`signoff run signoff/telota.toml --only faults`).
+
+## Closed-loop shelf above the band
+
+Above the nulling zero the core's gain flattens near gm1 (Rz - 1/gm5), about 10 with the first 0.7 um nulling devices (307 kOhm) and 3 pF Miller capacitors. The differential loop gain then stayed near -3 dB from 300 kHz to 2 MHz, and the closed-loop gain fell from 20 dB only to a shelf near 13 dB before the output pole. The noise bench put the differential output noise from 100 Hz to 10 MHz at 521, 442 and 710 uV rms against 335, 241 and 560 uV rms from 100 Hz to 20 kHz, an excess of 3.84, 5.25 and 2.07 dB at tt, ss and ff (`signoff sim signoff/telota.toml noise --corner tt`, and likewise at ss and ff, before the change).
+
+A wider nulling device lowers the shelf, but the reset-mode margin falls with it, because the reset-mode crossover moves down (from 616 kHz to 274 kHz at tt for the adopted sizes) into the range where the 1 MOhm reset path's feedback factor lags most. A larger Cc raises the reset-mode margin for the same device and narrows the closed-loop band, so at a given margin it leaves less noise above the band. The sizes were swept on the extracted core of the 0.7 um, 3 pF drawing, with the nulling devices' width and the capacitors' side set by parameter after one held settle per corner, in a scratch deck that combines the Tian probes of loop_dm and loop_cm, the closed-loop response of closed and the integration of noise. Its first variant reproduces the benches at tt (pm_dm 120.6, pm_cm 115.1 and pm_reset 78.9 deg, f_high 126 kHz). The gain is read at 1 MHz on the closed-loop response, and the excess is the bench's onoise_excess_db.
+
+| Rz width | Cc | pm_reset tt, ss, ff (deg) | Gain at 1 MHz, tt | f_high, tt | Excess tt, ss, ff (dB) | Result |
+|---|---|---|---|---|---|---|
+| 0.7 um | 3.0 pF | 78.9, 87.2, 65.0 | 13.4 dB | 126 kHz | 3.84, 5.25, 2.07 | excess over 3 dB |
+| 1.0 um | 3.0 pF | 63.1, 63.2, 59.4 | 10.4 dB | 136 kHz | 2.99, 4.04, 1.64 | excess over 3 dB at ss |
+| 1.2 um | 3.0 pF | not run, 51.4, 51.6 | not run | not run | not run, 3.62, 1.46 | excess over 3 dB at ss |
+| 1.4 um | 3.0 pF | 43.6 at tt | 7.1 dB | 151 kHz | 2.47 at tt | reset margin under 45 deg |
+| 1.2 um | 3.75 pF | 56.3, 53.8, 56.9 | 8.2 dB | 113 kHz | 2.49, 3.37, 1.35 | excess over 3 dB at ss |
+| 1.4 um | 3.75 pF | not run, 44.4, 48.6 | not run | not run | not run, 3.10, 1.23 | reset margin under 45 deg at ss |
+| 1.0 um | 4.5 pF | 71.4, 69.5, 68.5 | 10.0 dB | 89 kHz | 2.73, 3.70, 1.48 | excess over 3 dB at ss |
+| 1.2 um | 4.5 pF | 59.7, 56.0, 61.2 | 8.0 dB | 93 kHz | 2.36, 3.20, 1.28 | excess over 3 dB at ss |
+| 1.3 um | 4.5 pF | 54.4, 50.6, 56.9 | 7.0 dB | 95 kHz | 2.23, 3.03, 1.21 | excess over 3 dB at ss |
+| 1.4 um | 4.5 pF | 49.5, 45.8, 52.7 | 6.0 dB | 98 kHz | 2.12, 2.91, 1.15 | met, but reset margin only 0.8 deg above 45 at ss |
+| 1.2 um | 6.0 pF | 65.4, 60.0, 67.9 | 7.7 dB | 69 kHz | 2.19, 2.97, 1.19 | met, but excess only 0.03 dB under 3 at ss |
+| 1.3 um | 6.0 pF | 59.7, 54.0, 63.8 | 6.6 dB | 71 kHz | 2.05, 2.78, 1.11 | adopted |
+| 1.4 um | 6.0 pF | 54.4, 48.7, 59.4 | 5.6 dB | 72 kHz | 1.93, 2.64, 1.04 | met, but reset margin only 3.7 deg above 45 at ss |
+| 1.6 um | 6.0 pF | 45.0, 39.9, not run | 3.5 dB | 75 kHz | 1.76, 2.45, not run | reset margin under 45 deg |
+| 1.3 um | 7.5 pF | 64.1, 57.1, 69.0 | 6.4 dB | 56 kHz | 1.93, 2.62, 1.04 | met, for 2000 um2 more than 6 pF |
+| 1.4 um | 7.5 pF | 58.6, 51.4, 64.8 | 5.3 dB | 57 kHz | 1.81, 2.46, 0.98 | met, for 2000 um2 more than 6 pF |
+| 1.6 um | 7.5 pF | 48.4, 41.7, not run | 3.1 dB | 60 kHz | 1.63, 2.26, not run | reset margin under 45 deg at ss |
+
+The nulling devices are now 1.3 um wide (164 kOhm, 2.1/gm5, in the tt device table) and the Miller capacitors 6 pF, which keeps about 9 deg of guard on the reset-mode margin at ss and leaves the excess under 3 dB at every corner. The core grew from 27,189 to 30,227 um2, DRC and LVS pass on the redrawn core (`signoff run signoff/telota_core.toml --only drc,lvs`), and the figures of the redrawn core are in the design review, D6.
+
+## Operating point of the model's fit deck
+
+On the core redrawn with 6 pF Miller capacitors, the model bench stopped at tt before its fit. The fit deck's operating point failed Newton, both kinds of gmin stepping and source stepping, with a singular matrix at a junction of two rhigh bars of the DDA, and ngspice fell back to a transient op. That op leaves the 1e9 H servo inductors unsettled, so the inputs sat at 0.475 V while the outputs that feed them sat at 0.451 V (`signoff sim signoff/telota.toml model --corner tt`, and the fit deck rerun by hand with `op` alone). Nodesets of vcm on op, on, ip and in let dynamic gmin stepping complete with all four at 0.4501 V. The core drawn with the planted Miller-capacitor slip still fell back to the transient op with the nodesets, and converged once Newton had the 3000 iterations that the loop benches give it (itl1). Its swing sweep then met the singular matrix at the first point (-0.3 V), where both outputs sit at the rails, and passes with nodesets of 0 V on op and vdd on on. The fit deck and the swing deck now set both.

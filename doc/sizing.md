@@ -46,7 +46,7 @@ Sizing uses the fit. An ACM curve approaches its strong-inversion asymptote from
 
 The sizes are drawn at tt. At ss the same targets ask six fingers for the input pair and nine for each DDA device, and at ff four and seven, because the pmos Ispec_sq moves by -11 % and +20 %.
 
-The nulling resistor's target is 1.8/gm5 on the triode estimate, below the plan's 2.5/gm5, and the Miller capacitors are 6 pF against the plan's 3 pF. Together they lower the closed-loop shelf above the band as far as the reset-mode margin allows (doc/failures.md, closed-loop shelf). The target gives 1.3 um, which the device table of the first 0.7 um device (307 kOhm, 3.9/gm5) scales to about 165 kOhm, or 2.1/gm5.
+The nulling resistor's target is 1.8/gm5 on the triode estimate, below the plan's 2.5/gm5, and the Miller capacitors are 6 pF against the plan's 3 pF. Together they lower the closed-loop shelf above the band as far as the reset-mode margin allows (doc/failures.md, closed-loop shelf). The target gives 1.3 um, which the device table reads at 164 kOhm, or 2.1/gm5 (the first 0.7 um device read 307 kOhm, 3.9/gm5).
 
 One device in cir/ departs from what the targets give at tt, and tests/test_size.py lists it with its reason. The vrz bottom diode is 0.4 um wide, which runs it at IC 10 while M5 runs at IC 8.
 
