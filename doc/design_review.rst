@@ -18,8 +18,8 @@ First review
    * - R1
      - Gate current of the 45 um input devices (10.6 pA at tt, 25 pA at ff, 70 C, measured) flows out through a pseudo-resistor above 9 GOhm and lifts xp above the output.
      - serious
-     - Shift budgeted (50 mV at tt and ss, 150 mV at ff). telota_pr sinks a one-to-one copy of a replica's gate current at xp, which the pr bench puts at 0.86 to 0.96 of the input device's gate current in the crossing runs.
-     - closed.shift_mv and closed.f_low_hz at every corner, and the crossing runs in doc/crossings.md (-85.2 mV and 53.1 Hz at ff, 1.08 V, 70 C).
+     - Each chain of ten elements carries the whole gate current with no sink (C1), so xp sits above the output by the chain's drop. The first plan's 50 mV shift budget gave way to the headroom it protected, so every settling deck refuses a state with under 100 mV across the stage-1 tail (D4).
+     - closed.shift_mv, closed.tail_vds_mv and closed.f_low_hz at every corner, and the crossing runs in doc/crossings.md.
    * - R2
      - A short series pseudo-resistor distorts the 1 kHz feedback current.
      - serious
@@ -111,7 +111,7 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C3
      - The mismatch bench read samples from the transient fallback.
      - serious
-     - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose stage-1 tail keeps under 100 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially. With the sink-free chains, sample 25 is refused at 0.117 mV by a wander of the output difference that has no trend over 900 ms (doc/failures.md).
+     - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose stage-1 tail keeps under 100 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially. With the sink-free chains the chains' drops jittered by up to 0.3 mV peak to peak around their settled value with the 200 us step, and one sample in 30 was refused (doc/failures.md, differential wander). The step is now held to 50 us.
      - mismatch.cm_err_mv over 30 samples, every one settled: worst 12.3 mV (sample 3).
    * - C4
      - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
@@ -132,7 +132,7 @@ The first amplifier that met its typical rows was read and probed. Each row give
      - sg13_hv_nmos in the bias and the pseudo-resistor.
      - serious
      - Every MOS device of telota_pr and telota_bias is sg13_lv. The gate-current sinks and the replica are gone (C1), and the element sinks carry 1 nA on a 0.3u/80u stack, which leaks 0.13 nA at Vgs = 0 at ff. Three earlier sg13_lv arrangements are in doc/attempts/lv_sinks.md.
-     - The device list of cir/.
+     - tests/test_device_set.py, which reads every file of cir/ and names any device outside sg13_lv MOS, cap_cmim and the kit's resistors.
    * - C8
      - DDA tail in triode at the ss swing peaks.
      - minor
@@ -202,7 +202,7 @@ These rows came from fitting the Verilog-A model to the extracted core, planting
 Review of the plan after the specification
 ------------------------------------------
 
-A later reading of the landed closed-loop response gave this row. Figures are from `signoff sim` runs on the extracted core at tt, ss and ff.
+A later review of the plan's section on the input node without thick oxide and the chopped mode gave rows D1 to D5, and a reading of the landed closed-loop response gave D6. Figures are from `signoff sim` runs on the extracted core at tt, ss and ff. The chopped mode (chop = 1) is not built yet, so D1, D2, D3 and D5 are open and stand in signoff/pending under chopped_mode.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,31 @@ A later reading of the landed closed-loop response gave this row. Figures are fr
      - Severity
      - Fix, or what is open
      - Covered by
+   * - D1
+     - In chop = 1 a stage-1 input error behind the output chopper drives a square-wave current into the Miller capacitors. Once the chain's loop settles, the ripple is about the chop = 0 output offset, and right after reset or a mode change it is the closed-loop noise gain times that.
+     - serious
+     - Open, because the chopped mode is not built. The chop = 0 offset that sets the settled ripple is the offset stretch row (doc/attempts/offset.md).
+     - Not yet covered. Planned: chop ripple over the 30 samples at tt after the chain's loop settles, with the settle time printed, and the mode-change run.
+   * - D2
+     - Stage-2 flicker noise lies behind the output chopper, so the chopped noise floor misses 80 nV/rtHz below about 3 Hz, and a .noise run at the chopping frequency cannot see it.
+     - serious
+     - Open, because the chopped mode is not built. Planned: a 1 to 100 Hz .noise of the parts behind the output chopper added to the chopped noise estimate, and stage 2 sized for it.
+     - Not yet covered. Planned: the chopped noise estimate row.
+   * - D3
+     - A change from chop = 1 to chop = 0 with a DC input leaves each output off by tens of mV, decaying with R Cf (4.1 ms at tt).
+     - serious
+     - Open, because the chopped mode and telota_clk are not built. Planned: an internal reset of about 16 clk periods on each synchronised edge of chop, ORed with rst into telota_pr.
+     - Not yet covered. Planned: the mode-change row and the logic bench.
+   * - D4
+     - The chain's drop Ig R lifts the pair's gates and can take the stage-1 tail's headroom at ss and at the ff, 1.08 V, 70 C crossing.
+     - serious
+     - Every deck that settles the amplifier (closed, mismatch and the held operating point of the loop benches) refuses a state with less than 100 mV across the stage-1 tail, in place of the first plan's 150 mV shift check. The sink-free chain keeps 187 mV at ss and 296 mV at the crossing (doc/attempts/input_node_chain.md). In chop = 1 and at full-scale DC input it is not run, because that mode is not built.
+     - closed.tail_vds_mv at every corner and in the crossing runs (doc/crossings.md), mismatch.tail_vds_mv over the 30 samples, and tests/test_dead_state.py.
+   * - D5
+     - Chopped samples settle with the chain's loop over tens of ms at a step broken at every clock edge, so 30 samples and a noise record of seconds do not fit the CI budget.
+     - serious
+     - Open for the chopped benches, which are not built. For chop = 0 the held operating point serves every bench that settles the amplifier, the sign-off runs and pytest run side by side, and each stage's wall and CPU time is printed by make test.
+     - The stage times that make test prints in CI.
    * - D6
      - The closed-loop gain fell from 20 dB to a shelf near 13 dB from about 300 kHz to 2 MHz at every corner, because the loop gain flattened near -3 dB above the nulling zero. The 1 pF sampler on each output folds that band into its own.
      - serious

@@ -168,4 +168,6 @@ With the element sources of each chain fed from a diode of its own in telota_pr 
 
 ## Differential wander in the settled mismatch samples
 
-With the chains carrying the whole gate current, sample 25 of the 30 tt samples failed the 0.1 mV drift check of the mismatch bench at 0.117 mV over the last 50 ms, and six others read 0.06 to 0.10 mV (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). Runs of samples 20 and 25 to 900 and 1200 ms showed no trend. The difference of the outputs wanders by 0.1 to 0.2 mV peak to peak around its settled value, while xp - xn and the output common mode hold to 0.1 and 0.4 uV. The chain currents wander by about 6 fA with it (correlation 0.997), which is the gate current of the pair computed to about 1e-3 in the transient, times the chain's 14.7 GOhm. A chain fed by an ideal source holds its input node to 0.2 uV, and fed by the pair device it wanders by 10 uV, with reltol 1e-4, 2e-5 or 2e-6 alike. Tighter tolerances did not remove it in the amplifier (reltol 2e-5 and 5e-6, chgtol 1e-20, abstol 1e-14, gear), and abstol 1e-15 stopped the transient at 22 us with "timestep too small". The bench is left as it was, so the drift check still refuses a sample whose jitter exceeds 0.1 mV.
+With the chains carrying the whole gate current, sample 25 of the 30 tt samples failed the 0.1 mV drift check of the mismatch bench at 0.117 mV over the last 50 ms, and six others read 0.06 to 0.10 mV (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). Runs of samples 20 and 25 to 900 and 1200 ms showed no trend. The difference of the outputs wanders by 0.1 to 0.2 mV peak to peak around its settled value, while xp - xn and the output common mode hold to 0.1 and 0.4 uV. The chain currents wander by about 6 fA with it (correlation 0.997), which is the gate current of the pair computed to about 1e-3 in the transient, times the chain's 14.7 GOhm. A chain fed by an ideal source holds its input node to 0.2 uV, and fed by the pair device it wanders by 10 uV, with reltol 1e-4, 2e-5 or 2e-6 alike. Tighter tolerances did not remove it in the amplifier (reltol 2e-5 and 5e-6, chgtol 1e-20, abstol 1e-14, gear), and abstol 1e-15 stopped the transient at 22 us with "timestep too small".
+
+The jitter follows the transient's step. On sample 16 of the adopted drawing (refused at 0.156 mV with the 200 us maximum step), runs to 600 ms with the last 100 ms saved read a peak-to-peak wander of the output difference of 0.32 mV with a 2 ms maximum step, 0.15 mV with 200 us and 0.12 mV with 50 us (trapezoidal), and 0.47, 0.15 and 0.10 mV with gear. In each run the difference of the chains' drops moved with the outputs to within 1 uV while xp - xn held to 0.07 uV, and the level about which the outputs wander moved by up to 1.4 mV between step sizes, so it is set by the transient's step and not by a slow mode of the circuit. Gear at 200 us left 26 samples within 0.092 mV. The bench now holds the step to 50 us (trapezoidal), which read 0.022 mV on sample 16 and at most 0.031 mV on the five samples that had drifted most (`ngspice -b run.sp` on the sample decks of `signoff sim signoff/telota.toml mismatch --corner tt` with the step changed). Over the 30 samples every drift is under 0.063 mV, and the worst cm_error is 11.05 mV (sample 5) and the worst offset 12.42 mV (sample 19) (`signoff sim signoff/telota.toml mismatch --corner tt -j 3`). The 50 us step costs about 1.5 times the CPU time of a sample.

@@ -28,7 +28,7 @@ Sizing uses the fit. An ACM curve approaches its strong-inversion asymptote from
 
 - Members of a family are whole numbers of the family's finger, and carry the finger's current and IC.
 - A device with its own IC target takes W = L ID/(IC Ispec_sq), rounded to whole fingers of its unit width.
-- A device whose size is set by leakage, matching or a resistance (the thick-oxide sinks, the pseudo-resistor element halves, the stacks of the bias lines, the reset switch and the rhigh pieces) keeps its size, and its reason is printed.
+- A device whose size is set by leakage, matching or a resistance (the element sinks, the pseudo-resistor element halves, the stacks of the bias lines, the reset switch and the rhigh pieces) keeps its size, and its reason is printed.
 
 | Family | Finger | Current per finger | IC at tt | Members |
 |---|---|---|---|---|
