@@ -26,9 +26,12 @@ FORCE = "* outputs held at vdd\nVforcep outp vdd 0\nVforcen outn vdd 0\n"
 
 
 def run_deck(bench, folder, force):
+    # the decks and their includes probe the extracted core, whose tail net is flat
+    for include in (ROOT / "benches").glob("*.inc"):
+        text = include.read_text().replace("xdut.xcore.x1_tail", "xdut.xcore.x1.tail")
+        (folder / include.name).write_text(text)
     body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include cir/", f".include {ROOT}/cir/").replace(".include benches/", f".include {ROOT}/benches/")
-    # the decks probe the extracted core, whose tail net is flat
+    body = body.replace(".include cir/", f".include {ROOT}/cir/").replace(".include benches/", f".include {folder}/")
     body = body.replace("xdut.xcore.x1_tail", "xdut.xcore.x1.tail")
     if force:
         body = body.replace(".control", FORCE + "\n.control", 1)
