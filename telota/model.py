@@ -213,19 +213,52 @@ def loop_cells():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def closed_body(data_name):
-    """benches/closed.sp after its title and include, writing the closed-loop response to data_name."""
+def without_tail(text):
+    """Deck text with the stage-1 tail's probes, prints and checks taken out."""
+    kept = []
+    lines = iter(text.splitlines())
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["if"] and "tail_vds" in line:
+            for inner in lines:
+                if inner.strip() == "end":
+                    break
+            continue
+        if "x1_tail" in line or line.lower().startswith("* stage-1 tail"):
+            continue
+        if words[:1] == ["print"]:
+            line = " ".join(word for word in words if not word.startswith("tail_vds"))
+            if line == "print":
+                continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def closed_body(data_name, tail=True):
+    """benches/closed.sp after its title and include, writing the closed-loop response to data_name.
+
+    The model has no stage-1 tail, so with tail false the deck and its held-settle
+    includes lose the tail's checks, which the transistor run keeps."""
     lines = CLOSED.read_text().splitlines()[1:]
     body = []
     for line in lines:
         if line.lower().startswith(".include cir/telota.spice"):
             continue
         if line.lower().startswith(".include benches/"):
-            line = f".include {ROOT / line.split(None, 1)[1]}"
+            path = ROOT / line.split(None, 1)[1]
+            line = f".include {path}"
+            if not tail:
+                nested = [f".include {path.parent / inner.split(None, 1)[1]}" if inner.lower().startswith(".include")
+                          else inner for inner in path.read_text().splitlines()]
+                line = f"* {path.name}\n" + without_tail("\n".join(nested))
         body.append(line)
     text = "\n".join(body) + "\n"
-    if text.count(".endc") != 1 or "hold_release.inc" not in text or "meas ac f_high_hz" not in text:
+    if not tail:
+        text = without_tail(text)
+    if text.count(".endc") != 1 or "hold_release" not in text or "meas ac f_high_hz" not in text:
         raise BenchError("benches/closed.sp no longer has one control section with the held operating point and f_high_hz")
+    if not tail and ("x1_tail" in text or "tail_vds" in text):
+        raise BenchError("benches/closed.sp: a probe of the stage-1 tail is left in the model's deck")
     return text.replace(".endc", f"wrdata {data_name} v(outp)-v(outn)\n.endc")
 
 
@@ -385,7 +418,8 @@ def fit_core(folder, header, netlist):
 
 def closed_loop(folder, name, header, cells):
     data = f"{name}.dat"
-    text = f"telota model bench: closed loop, {name}\n.include {header}\n{cells}\n{loop_cells()}\n{closed_body(data)}"
+    body = closed_body(data, tail=name == "transistors")
+    text = f"telota model bench: closed loop, {name}\n.include {header}\n{cells}\n{loop_cells()}\n{body}"
     run_deck(folder, name, text)
     frequency, (response,) = complex_columns(read_wrdata(folder / data), 1)
     return upper_edge(frequency, response)

@@ -257,3 +257,17 @@ def test_verilog_a_model_has_its_parameters(tmp_path):
     assert found["bottom"] == pytest.approx(0.1, abs=2e-3)
     assert found["vn_10"] == pytest.approx(50e-9 * math.sqrt(1 + 2e3 / 10), rel=1e-3)
     assert found["vn_10k"] == pytest.approx(50e-9 * math.sqrt(1.2), rel=1e-3)
+
+
+def test_tail_checks_leave_the_model_deck_alone():
+    transistors = model.closed_body("run.dat")
+    behavioural = model.closed_body("run.dat", tail=False)
+    assert "x1_tail" in transistors and "hold_release.inc" in transistors
+    assert "x1_tail" not in behavioural and "tail_vds" not in behavioural
+    for kept in ("move_p_mv > 10", "drift_p_mv > 2", "not within 30 mV", "meas ac f_high_hz", "seeds_take.inc"):
+        assert kept in behavioural
+
+
+def test_without_tail_drops_the_whole_check():
+    deck = "let a = 1\nif tail_vds < 0.1\n  echo \"Error: tail\"\nend\nprint a tail_vds_mv\nif a > 2\n  echo x\nend\n"
+    assert model.without_tail(deck) == "let a = 1\nprint a\nif a > 2\n  echo x\nend\n"

@@ -171,3 +171,27 @@ With the element sources of each chain fed from a diode of its own in telota_pr 
 With the chains carrying the whole gate current, sample 25 of the 30 tt samples failed the 0.1 mV drift check of the mismatch bench at 0.117 mV over the last 50 ms, and six others read 0.06 to 0.10 mV (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). Runs of samples 20 and 25 to 900 and 1200 ms showed no trend. The difference of the outputs wanders by 0.1 to 0.2 mV peak to peak around its settled value, while xp - xn and the output common mode hold to 0.1 and 0.4 uV. The chain currents wander by about 6 fA with it (correlation 0.997), which is the gate current of the pair computed to about 1e-3 in the transient, times the chain's 14.7 GOhm. A chain fed by an ideal source holds its input node to 0.2 uV, and fed by the pair device it wanders by 10 uV, with reltol 1e-4, 2e-5 or 2e-6 alike. Tighter tolerances did not remove it in the amplifier (reltol 2e-5 and 5e-6, chgtol 1e-20, abstol 1e-14, gear), and abstol 1e-15 stopped the transient at 22 us with "timestep too small".
 
 The jitter follows the transient's step. On sample 16 of the adopted drawing (refused at 0.156 mV with the 200 us maximum step), runs to 600 ms with the last 100 ms saved read a peak-to-peak wander of the output difference of 0.32 mV with a 2 ms maximum step, 0.15 mV with 200 us and 0.12 mV with 50 us (trapezoidal), and 0.47, 0.15 and 0.10 mV with gear. In each run the difference of the chains' drops moved with the outputs to within 1 uV while xp - xn held to 0.07 uV, and the level about which the outputs wander moved by up to 1.4 mV between step sizes, so it is set by the transient's step and not by a slow mode of the circuit. Gear at 200 us left 26 samples within 0.092 mV. The bench now holds the step to 50 us (trapezoidal), which read 0.022 mV on sample 16 and at most 0.031 mV on the five samples that had drifted most (`ngspice -b run.sp` on the sample decks of `signoff sim signoff/telota.toml mismatch --corner tt` with the step changed). Over the 30 samples every drift is under 0.063 mV, and the worst cm_error is 11.05 mV (sample 5) and the worst offset 12.42 mV (sample 19) (`signoff sim signoff/telota.toml mismatch --corner tt -j 3`). The 50 us step costs about 1.5 times the CPU time of a sample.
+
+## Replica candidate: element sink current rising at ff
+
+The first lv element bias ran 0.62 nA through 0.5u/40u sinks. At ff their diode sat at vpr = 36 mV, where a plain lv diode is not saturated, and the element sinks saw 0.42 V of drain against 0.14 V at the diode, so the element sink current rose 26 % from tt to ff. The element's I0 follows that current squared, and the chain alone fell to 15.7 GOhm at ff against 22 GOhm at tt (scratch block bench of telota_bias, one telota_pr and five extracted pair fingers, `ngspice -b` at ff). The diode's drain is now lifted by a PMOS level shift (XM25) and every element sink is 80 um long, which puts vpr at 55 mV at ff. The rise fell to 19 % and the chain reads 18.2 GOhm at ff.
+
+## Replica candidate: replica loop mirror at ff
+
+The first loop amplifier had a 1u/10u NMOS mirror. At ff its diode sat at 16 mV with 0.64 nA, so the mirror did not copy and the loop held the replica gate 35 mV under vcm (same scratch bench, ff). The mirror is now 0.5u/80u, whose diode sits at 79 mV at ff, and the gate stays within 9 mV of vcm at every corner.
+
+## Replica candidate: replica ratio across corners
+
+A replica of a long device (1.2u/20u) and a short gate over its own source (2u/1.5u) sank the right current at tt and ss but 15 % too much at ff, where the pair's own gate-drain overlap current runs backwards and cuts the pair's gate current. The closed bench gave -10.8, -3.8 and -46.5 mV of input-node shift at tt, ss and ff (`signoff sim signoff/telota.toml closed --corner ff`). A third part was added, a gate over a diffusion at zbottom (XM32, the d1 level), which carries the same backward overlap current, and the three widths were fitted at the three corners. The shift is now -1.3, -1.0 and -8.8 mV.
+
+## Replica candidate: slow replica loop after power-up
+
+With a 0.34 pF Miller capacitor the loop started with vlk high and brought it down at the replica's gate current over the capacitor, about 150 ms at ss (scratch transient from power-up at ss). The capacitor is now 0.1 pF, and vlk settles in 25 ms at ss and 5 ms at ff, with no overshoot.
+
+## Replica candidate: transient operating point in the pr bench
+
+A version of the pr bench that took its released operating point from a 100 ms `optran` ran that transient with rst at its pwl level, which is the supply, so the reset switch stayed on. At ff it read 0.75 MOhm of chain resistance and 5.7 kOhm of switch resistance with rst nominally low (`signoff sim signoff/telota.toml pr --corner ff`), and at tt the settle check refused the state. The bench is back to one Newton operating point with rst at its dc level of 0 V, which gives 19.8 GOhm at tt and 13.3 GOhm at ff.
+
+## Replica candidate: replica loop latched with vlk at its rail
+
+The mismatch bench starts from an operating point with the supply already up, in which vlk starts at 0.39 V (tt) or 0.15 V (ss) and the replica gate a few mV under the loop's balance point. The loop then drives vlk slowly to its upper rail (0.66 V at tt, 0.74 V at ss), the replica gate falls to 0.40 V (tt) or 0.24 V (ss), and the state holds for the rest of the 600 ms record, with the input nodes 102 mV (tt) and 160 mV (ss) below the outputs (scratch copies of the decks of `signoff sim signoff/telota.toml mismatch --corner tt --samples 0`, with the bias nodes recorded). Every one of the 30 samples at tt ended there. From a 10 us supply ramp with reset rising alongside, the same decks settle with vlk at 88.7 mV and the shift within 13 mV at tt. Which current holds the replica gate down while the sense device is off was not found. The gate, junction and GIDL currents that the models report at the end of the latched run do not balance at the replica gate (about 2.5 pA in, 0.1 pA out through the sense device's gate-drain overlap, nothing through its channel), so no circuit fix was made. The latch stays open for this candidate (doc/attempts/input_node_replica.md).

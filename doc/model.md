@@ -32,7 +32,7 @@ The second pole and the zero are effective values. The core's nulling resistor p
 
 ## Model bench
 
-The model bench (`python3 -m telota.model`) runs at each corner on the netlist that the sign-off supplies, with telota_core extracted. It fits the core and its bias alone, loaded as in the amplifier with 1 pF, the 30 fF wire estimate and Cf on each output, with the DC servo of the olgain bench. On some drawings of the core Newton from zero misses that operating point, and the transient op that ngspice falls back to leaves the servo unsettled, so the fit deck sets nodesets of vcm on the four ports, the swing sweep sets nodesets for its first point (op low, on high), and both give Newton 3000 iterations. It then runs the deck of benches/closed.sp twice, once with the transistor core and once with the model, and takes the upper -3 dB frequency of each from its response. Both closed loops come from the same held operating point and the same drift check as the closed bench, and any error line of either run fails the bench.
+The model bench (`python3 -m telota.model`) runs at each corner on the netlist that the sign-off supplies, with telota_core extracted. It fits the core and its bias alone, loaded as in the amplifier with 1 pF, the 30 fF wire estimate and Cf on each output, with the DC servo of the olgain bench. On some drawings of the core Newton from zero misses that operating point, and the transient op that ngspice falls back to leaves the servo unsettled, so the fit deck sets nodesets of vcm on the four ports, the swing sweep sets nodesets for its first point (op low, on high), and both give Newton 3000 iterations. It then runs the deck of benches/closed.sp twice, once with the transistor core and once with the model, and takes the upper -3 dB frequency of each from its response. Both closed loops come from the same held operating point and the same drift check as the closed bench, and any error line of either run fails the bench. The model has no stage-1 tail, so its run drops the closed bench's checks of the tail's drain-source voltage, and the transistor run keeps them.
 
 | Figure | Meaning |
 |---|---|
