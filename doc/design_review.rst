@@ -116,7 +116,7 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C4
      - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
      - serious
-     - The reference drains go to vss, and a small tail bypass on vcm breaks the outputs-at-vdd state instead. The pair runs at 1.6 uA as 45u/1.5u, which has less gate current per um2 than 45u/2.2u.
+     - The reference drains go to vss, and a small tail bypass on vcm breaks the outputs-at-vdd state instead. The pair runs at 1.4 uA as 45u/1.5u, which has less gate current per um2 than 45u/2.2u.
      - noise.vn_10k_nv: 78.3 at tt, 70.6 at ss and 96.7 at ff from the settled operating point, with each group's share (doc/attempts/noise_10k.md).
    * - C5
      - The common-mode loop crossed over on a shelf at ff (55.9 deg).
@@ -191,7 +191,7 @@ These rows came from fitting the Verilog-A model to the extracted core, planting
    * - M4
      - The nulling resistor measured 307 kOhm (3.9/gm5) against the plan's 2.5/gm5, and the vrz bottom diode runs at IC 10 against M5's 8.
      - minor
-     - The nulling resistor's target is now 1.8/gm5 on the triode estimate (1.3 um, 164 kOhm or 2.1/gm5 in the tt device table), with 6 pF Miller capacitors, for the shelf of D6. make size gives it, and lists the bottom diode as the one departure.
+     - The nulling resistor's target is now 1.6/gm5 on the triode estimate (1.1 um, 161 kOhm at tt), with 7.5 pF Miller capacitors, for the shelf of D6 with stage 2 at 0.6 uA. make size gives it, and lists the bottom diode as the one departure.
      - tests/test_size.py.
    * - M5
      - THD at 0.8 Vpp is not set by the core. The model in the same loop gives -73.5, -70.2 and -78.0 dB against -73.6, -70.2 and -77.9 dB on transistors (tt, ss, ff), so the pseudo-resistors and capacitors that stay on transistors dominate.

@@ -23,7 +23,7 @@ CMIM_EDGE = 40e-18
 
 # Rz gm5 on the triode estimate, lowered from the plan's 2.5 with a larger Cc to lower the
 # closed-loop shelf above the band as far as the reset-mode margin allows (doc/failures.md)
-RZ_GM_PRODUCT = 1.8
+RZ_GM_PRODUCT = 1.6
 LOAD_CAPACITANCE = 1e-12
 BETA = 0.074
 
@@ -162,20 +162,20 @@ def pair_of(targets):
 
 
 STAGE1 = [
-    copy("XM0", "tail vbp vdd vdd", "vbp", 3.2e-6, "tail, moderate inversion for 0.1 V of headroom at ss"),
+    copy("XM0", "tail vbp vdd vdd", "vbp", 2.8e-6, "tail, moderate inversion for 0.1 V of headroom at ss"),
 ] + pair_of([
-    by_ic("XM1p", "d1p ip tail tail", "pmos", 1.6e-6, 1.15, 1.5, 9.0,
+    by_ic("XM1p", "d1p ip tail tail", "pmos", 1.4e-6, 1.0, 1.5, 9.0,
           "input pair, short and wide for less gate current per um2, five fingers for the common centroid"),
-    copy("XM3p", "d1p cmc vss vss", "load", 1.6e-6, "load on cmc, low W/L for a higher early voltage"),
+    copy("XM3p", "d1p cmc vss vss", "load", 1.4e-6, "load on cmc, low W/L for a higher early voltage"),
     fixed("XM2p", "d1p vcm tail tail", "sg13_lv_pmos", 1.0, 10.0,
           "tail bypass, one narrow long finger, so it takes a few nA while the input nodes sit near vcm"),
 ])
 
 STAGE2 = pair_of([
-    copy("XM5p", "op d1p vss vss", "load", 0.8e-6, "common source, load fingers, so d1 tracks cmc"),
-    copy("XM6p", "op vbp vdd vdd", "vbp", 0.8e-6, "stage-2 load"),
+    copy("XM5p", "op d1p vss vss", "load", 0.6e-6, "common source, load fingers, so d1 tracks cmc"),
+    copy("XM6p", "op vbp vdd vdd", "vbp", 0.6e-6, "stage-2 load"),
     Target("XCcp", "zp op", "cap_cmim", "Miller capacitor, bottom plate on the output",
-           capacitance=6.0e-12),
+           capacitance=7.5e-12),
     Target("XMzp", "zp vrz d1p vss", "sg13_lv_nmos", "nulling resistor in triode, gate from the vrz "
            "replica stack", l=2.0, finger_w=0.1, triode=True),
 ])
@@ -283,7 +283,7 @@ def ic_of(kind, current, w, length, process):
 
 
 def stage2_gm(process):
-    """gm of M5, a family of load fingers at 0.8 uA."""
+    """gm of M5, a family of load fingers."""
     m5 = next(target for target in STAGE2 if target.name == "XM5p")
     unit = FAMILIES[m5.family]
     ic = ic_of(unit.kind, unit.current, unit.finger_w, unit.l, process)

@@ -94,7 +94,7 @@ def test_family_ic(process):
 
 def test_pair_ic_from_geometry(process):
     line = next(line for line in size.size(process) if line.startswith("XM1p"))
-    assert float(re.search(r"IC ([\d.]+)", line).group(1)) == pytest.approx(1.6e-6 / (46.12e-9 * 30), rel=0.005)
+    assert float(re.search(r"IC ([\d.]+)", line).group(1)) == pytest.approx(1.4e-6 / (46.12e-9 * 30), rel=0.005)
 
 
 def test_pair_follows_ispec(tmp_path):

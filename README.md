@@ -57,7 +57,7 @@ From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS.
 | Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 70.91 dB | 71.63 dB | 69.7 dB | +7.7 dB | extracted | met |
 <!-- results end -->
 
-Each input node is tied to the opposite output by a chain of ten pseudo-resistor elements that carries the whole gate current of its input device, so the input node needs no sink, no replica and no thick-oxide device. The input nodes therefore sit about 45 to 95 mV above the outputs, and every bench that settles the amplifier refuses a state in which the stage-1 tail keeps less than 100 mV (doc/attempts/input_node_chain.md). The Miller capacitors are 6 pF with 1.3 um nulling devices, which holds the output noise above the band to within 3 dB of the noise in it (doc/failures.md, closed-loop shelf).
+Each input node is tied to the opposite output by a chain of ten pseudo-resistor elements that carries the whole gate current of its input device, so the input node needs no sink, no replica and no thick-oxide device. The input nodes therefore sit about 45 to 95 mV above the outputs, and every bench that settles the amplifier refuses a state in which the stage-1 tail keeps less than 100 mV (doc/attempts/input_node_chain.md). The Miller capacitors are 7.5 pF with 1.1 um nulling devices, which holds the output noise above the band to within 3 dB of the noise in it (doc/failures.md, closed-loop shelf).
 
 ## Key parameters
 
@@ -87,8 +87,8 @@ Each input node is tied to the opposite output by a chain of ten pseudo-resistor
 |---|---|
 | cir/telota.spice | top cell: Cin (ten 200 fF units a side), Cf, two telota_pr, telota_core, telota_bias and the estimated wire loads. telota_loop keeps the OTA outputs apart from the outputs, so that a bench can break both loops there. |
 | cir/telota_core.spice | stage 1, stage 2 and the DDA wired together |
-| cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.6 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
-| cir/telota_stage2.spice | NMOS common source at 0.8 uA, PMOS loads, 6 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
+| cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.4 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
+| cir/telota_stage2.spice | NMOS common source at 0.6 uA, PMOS loads, 7.5 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
 | cir/telota_cmfb.spice | two PMOS pairs on split tails of 0.4 uA with 0.78 MOhm (tt) rhigh degeneration, sense drains into a four-finger cmc diode, reference drains to vss |
 | cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, the element sink line (vpr) and the element source line (vsource) shared by both chains |
 | cir/telota_pr.spice | ten back-to-back pseudo-resistor elements with level-shifted gates, and the reset switch |
@@ -161,7 +161,7 @@ Each fault is a patch in tests/faults that the sign-off applies to a copy of the
 | Fault | Slip | Caught by |
 |---|---|---|
 | cmfb_polarity | the DDA's sense and reference inputs exchanged, so the common-mode loop turns positive | pm_cm (loop_cm) |
-| miller_cap_area | both Miller capacitors drawn at a tenth of their area (0.6 pF), which moves the model's fitted poles | pm_cm (loop_cm) |
+| miller_cap_area | both Miller capacitors drawn at a tenth of their area (0.75 pF), which moves the model's fitted poles | pm_cm (loop_cm) |
 | pair_dummy_on_signal | the last dummy of the input pair wired as a finger of XM1p | LVS of telota_core |
 
 On a patched copy at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --corner tt` gave pm_cm = -66.5 deg under cmfb_polarity (115.1 deg without it). miller_cap_area is the Miller-node fault whose core the model bench still fits, and doc/failures.md gives its model figures with and without it at every corner.

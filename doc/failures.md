@@ -195,3 +195,41 @@ A version of the pr bench that took its released operating point from a 100 ms `
 ## Replica candidate: replica loop latched with vlk at its rail
 
 The mismatch bench starts from an operating point with the supply already up, in which vlk starts at 0.39 V (tt) or 0.15 V (ss) and the replica gate a few mV under the loop's balance point. The loop then drives vlk slowly to its upper rail (0.66 V at tt, 0.74 V at ss), the replica gate falls to 0.40 V (tt) or 0.24 V (ss), and the state holds for the rest of the 600 ms record, with the input nodes 102 mV (tt) and 160 mV (ss) below the outputs (scratch copies of the decks of `signoff sim signoff/telota.toml mismatch --corner tt --samples 0`, with the bias nodes recorded). Every one of the 30 samples at tt ended there. From a 10 us supply ramp with reset rising alongside, the same decks settle with vlk at 88.7 mV and the shift within 13 mV at tt. Which current holds the replica gate down while the sense device is off was not found. The gate, junction and GIDL currents that the models report at the end of the latched run do not balance at the replica gate (about 2.5 pA in, 0.1 pA out through the sense device's gate-drain overlap, nothing through its channel), so no circuit fix was made. The latch stays open for this candidate (doc/attempts/input_node_replica.md).
+
+## Longer level-shift diodes raised the chain's resistance
+
+Attempt 1 on the output offset drew the level-shift diodes XM6 and XM7 with four times the gate area at the same aspect ratio (2.4u/2.6u ng=8 for 1.2u/1.3u ng=4). The worst of the 30 tt mismatch samples rose from 12.94 to 17.06 mV, and four samples were refused by the drift check (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). The longer diodes need less source-gate voltage at the same current, so I0 fell by 22 % and the chain's drop rose from 86.5 to 107.0 mV, while the chain's relative spread fell only from 5.5 to 5.1 % (scratch chain deck). The diodes are now sized together with their length, which a nominal chain deck sets so that R at ff stays at the first cut's (doc/attempts/offset.md).
+
+## Longer element sinks and the vpr check
+
+Attempt 3 on the output offset doubled the length of every element sink and of the vpr diode (0.3u/80u a half). The pr bench then refused its operating point at ff, because the vpr diode carried 3.169 nA of its 3.353 nA feed, 5.5 % less, against the 5 % allowed (`signoff sim signoff/telota.toml pr --corner ff`, and the deck rerun by hand to print the check). The gates of the 21 sink stacks and of the diode take the difference, which rose from 1.4 % to 5.5 % with twice the gate area at a higher gate voltage. The sinks stay at 0.3u/40u a half.
+
+## Stage 2 edited on one side only
+
+The first runs of the supply attempts changed XM5p and XM6p but left XM5n and XM6n at their old sizes. The layout generator gives every member of a finger group the smaller member's count of side fingers, so the extracted M5n came out with two fingers against three for M5p and four in the schematic. The outputs sat 4.5 mV apart at tt, and with the stage-1 loads changed the same way the two outputs averaged 0.428 and 0.415 V (`signoff sim signoff/telota.toml thd --corner tt`). Both halves are now edited together, and every run of those attempts was repeated. `signoff run signoff/telota_core.toml --only lvs` catches such a slip before any bench does.
+
+## Reset-mode margin with stage 2 at 0.6 uA
+
+Lowering stage 2 from 0.8 to 0.6 uA a side with the 1.3 um nulling devices kept took pm_reset at tt from 59.6 to 44.4 deg and pm_dm from 100.9 to 95.1 deg (`signoff sim signoff/telota.toml loop_dm --corner tt`). gm5 falls by a quarter, so the output pole moves down while Rz gm5 falls from 2.1 to 1.6 and the nulling zero moves up, away from the pole it should cancel. Lowering the pair to 1.4 uA as well left pm_reset at 43.7 deg. The nulling device was narrowed to 1 um, which holds Rz gm5 near 2.1 at the new current, and gave 62.7 deg of pm_reset and 102.5 deg of pm_dm at tt (supply attempt 3, doc/attempts/supply.md).
+
+## Newton fails on the held state in two supply attempts
+
+In supply attempts 1 and 2 (stage 2 at 0.6 uA a side with the 1.3 um nulling devices), the noise and closed decks at tt stopped before their analyses. After the 500 ms held settle, Newton from the seeds, dynamic and true gmin stepping all failed, and the transient fallback stopped with "timestep too small" (`signoff sim signoff/telota.toml noise closed --corner tt`). loop_dm and loop_cm, which take the same held path but break the outputs with the probe, converged on the same circuits, and so did the noise and closed decks of supply attempt 3, which differs from attempt 2 only in the nulling devices' width. The cause was not found in the time given, so those rows carry no value for attempts 1 and 2.
+
+## Noise above the band at ss with the nulling device narrowed
+
+Supply attempt 3 (stage 2 at 0.6 uA, pair at 1.4 uA, 1 um nulling devices) read an output noise excess of 3.27 dB at ss against the 3 dB of output_noise_excess, with 2.53 dB at tt and 1.37 dB at ff (`signoff sim signoff/telota.toml noise --corner ss` on 5a9fe5a). Holding Rz gm5 near 2.1 at the lower gm5 makes Rz - 1/gm5 a third larger, which raises the closed-loop shelf above the band. With the 1.3 um devices kept, the reset-mode margin fell to 44 deg instead. A width between the two, or a larger Cc, was not tried, so the attempt stays out of cir/.
+
+## Output noise above the band at ss with the sink-free chain
+
+With the sink-free chain in place of the sinks, the in-band output noise fell at ss while the noise above the band stayed, and the project's row output_noise_excess read 3.20 dB at ss against its 3 dB (noise bench at ss on the 6 pF, 1.3 um drawing). Five drawings were run at ss on copies of the project with the core redrawn (`signoff sim signoff/telota.toml noise loop_dm --corner ss`).
+
+| Stage 2 | Nulling devices | Miller capacitors | pm_reset_deg | onoise_excess_db | vn_10k_nv |
+|---|---|---|---|---|---|
+| 0.8 uA, pair 1.6 uA | 1.4 um | 6.0 pF | 48.6 | 3.04 | 69.55 |
+| 0.8 uA, pair 1.6 uA | 1.3 um | 7.5 pF | 57.0 | 3.01 | 69.56 |
+| 0.8 uA, pair 1.6 uA | 1.4 um | 7.5 pF | 51.2 | 2.84 | 69.56 |
+| 0.6 uA, pair 1.4 uA | 1.0 um | 7.5 pF | 63.2 | 3.10 | 70.84 |
+| 0.6 uA, pair 1.4 uA | 1.1 um | 7.5 pF | 55.0 | 2.86 | 70.84 |
+
+The last drawing is adopted, because it also brings the supply current under the 6 uA stretch row (doc/attempts/supply.md, attempt 4). The nulling-resistor target of the sizing script went from 1.8/gm5 to 1.6/gm5 to give 1.1 um at the lower gm5.

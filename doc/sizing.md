@@ -32,21 +32,21 @@ Sizing uses the fit. An ACM curve approaches its strong-inversion asymptote from
 
 | Family | Finger | Current per finger | IC at tt | Members |
 |---|---|---|---|---|
-| vbp unit | pmos 8 um x 4 um | 0.1 uA | 1.08 | bias diode and vrz current, stage-1 tail (32), stage-2 loads (8 each), DDA tails (4 each) |
-| nmos load unit | nmos 1 um x 8 um | 0.2 uA | 8.0 | stage-1 loads (8 each), cmc diode (4), stage-2 M5 (4 each) |
+| vbp unit | pmos 8 um x 4 um | 0.1 uA | 1.08 | bias diode and vrz current, stage-1 tail (28), stage-2 loads (6 each), DDA tails (4 each) |
+| nmos load unit | nmos 1 um x 8 um | 0.2 uA | 8.0 | stage-1 loads (7 each), cmc diode (4), stage-2 M5 (3 each) |
 | iref unit | nmos 2 um x 4 um | 0.1 uA | 1.0 | reference mirror and its cascodes |
 
 | Device | Current | IC target | L | Finger |
 |---|---|---|---|---|
-| input pair XM1p, XM1n | 1.6 uA | 1.15 | 1.5 um | 9 um, five fingers |
+| input pair XM1p, XM1n | 1.4 uA | 1.0 | 1.5 um | 9 um, five fingers |
 | DDA pairs XMsp, XMrp, XMsn, XMrn | 0.4 uA | 0.11 | 1 um | 10 um |
 | vrz top diode XM5 (bias) | 0.1 uA | 2 | 4 um | 1 um |
 | vrz bottom diode XM6 (bias) | 0.1 uA | that of M5 | 8 um | 0.1 um grid |
-| nulling resistor XMzp, XMzn | none | forward IC of the top diode | 2 um | 0.1 um grid, for 1.8/gm5 in triode |
+| nulling resistor XMzp, XMzn | none | forward IC of the top diode | 2 um | 0.1 um grid, for 1.6/gm5 in triode |
 
 The sizes are drawn at tt. At ss the same targets ask six fingers for the input pair and nine for each DDA device, and at ff four and seven, because the pmos Ispec_sq moves by -11 % and +20 %.
 
-The nulling resistor's target is 1.8/gm5 on the triode estimate, below the plan's 2.5/gm5, and the Miller capacitors are 6 pF against the plan's 3 pF. Together they lower the closed-loop shelf above the band as far as the reset-mode margin allows (doc/failures.md, closed-loop shelf). The target gives 1.3 um, which the device table reads at 164 kOhm, or 2.1/gm5 (the first 0.7 um device read 307 kOhm, 3.9/gm5).
+The pair runs at 1.4 uA a side and stage 2 at 0.6 uA a side, which brings the supply current under the 6 uA stretch row (doc/attempts/supply.md). The nulling resistor's target is 1.6/gm5 on the triode estimate, below the plan's 2.5/gm5, and the Miller capacitors are 7.5 pF against the plan's 3 pF. Together they lower the closed-loop shelf above the band as far as the reset-mode margin allows (doc/failures.md, closed-loop shelf). The target gives 1.1 um at 161 kOhm on the estimate (the first 0.7 um device read 307 kOhm, 3.9/gm5, at 0.8 uA).
 
 One device in cir/ departs from what the targets give at tt, and tests/test_size.py lists it with its reason. The vrz bottom diode is 0.4 um wide, which runs it at IC 10 while M5 runs at IC 8.
 
