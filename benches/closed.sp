@@ -54,6 +54,12 @@ if drift_p_mv > 2 or drift_n_mv > 2
   echo "Error: input nodes still move by more than 2 mV in 50 ms from the operating point"
 end
 let shift_mv = 1000 * shift_p[0]
+* the extracted core names the stage-1 tail node x1_tail (x1.tail on the schematic core)
+let tail_vds_mv = 1000 * (v(vdd)[0] - v(xdut.xcore.x1_tail)[0])
+* current each chain carries away from its input node
+let res_p_pa = -1e12 * @n.xdut.xprp.x1.xm1.nsg13_lv_pmos[ids]
+let res_n_pa = -1e12 * @n.xdut.xprn.x1.xm1.nsg13_lv_pmos[ids]
+print tail_vds_mv res_p_pa res_n_pa
 let outp_v = v(outp)[0]
 let outn_v = v(outn)[0]
 print shift_mv outp_v outn_v

@@ -57,9 +57,12 @@ let shift_n_mv = 1000 * (v(xdut.xn)[length(time) - 1] - outp_end)
 if abs(shift_p_mv) > 150 or abs(shift_n_mv) > 150
   echo "Error: input-node shift over 150 mV"
 end
+* current each chain carries away from its input node, positive where the gate current exceeds the sink
+let res_p_pa = -1e12 * @n.xdut.xprp.x1.xm1.nsg13_lv_pmos[ids]
+let res_n_pa = -1e12 * @n.xdut.xprn.x1.xm1.nsg13_lv_pmos[ids]
 let cm_err_mv = 1000 * abs(cm_end - vc[0])
 let vos_mv = 1000 * abs(diff_end)
-print drift_cm_mv drift_diff_mv shift_p_mv shift_n_mv cm_err_mv vos_mv
+print drift_cm_mv drift_diff_mv shift_p_mv shift_n_mv res_p_pa res_n_pa cm_err_mv vos_mv
 .endc
 
 .end

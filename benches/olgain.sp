@@ -8,7 +8,7 @@ Vss vss 0 0
 Vcm vcm 0 {vcm}
 Iref 0 iref {iref}
 
-Xbias iref vbp vrz vpr vlk vdd vss telota_bias
+Xbias iref vbp vrz vpr vlk vcm vdd vss telota_bias
 Xcore ip in op on op on vcm vbp vrz vdd vss telota_core
 
 * next stage, 1 pF a side

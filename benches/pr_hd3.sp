@@ -13,9 +13,10 @@ pr_hd3: telota_pr fed by telota_bias, 0.2 V at 1 kHz across the pseudo-resistor
 * supplies, the pseudo-resistor on its own supply to read its current
 vdd vdd 0 {vdd}
 vddpr vddpr 0 {vdd}
+vvcm vcm 0 {vcm}
 iiref 0 iref {iref}
-Xbias iref vbp vrz vpr vlk vdd 0 telota_bias
-Xpr a b rst vpr vlk vddpr 0 telota_pr
+Xbias iref vbp vrz vpr vlk vcm vdd 0 telota_bias
+Xpr a b rst vbp vpr vlk vddpr 0 telota_pr
 
 * output held at common mode, swing driven onto a through a 200 fF cap
 vb b 0 {vcm}
@@ -57,21 +58,23 @@ let ig_input_pa = 1e12*$ig_input
 let ig_replica_pa = 0
 let ig_replica_pa = ig_replica_pa + @n.xbias.xm12.nsg13_lv_pmos[igs] + @n.xbias.xm12.nsg13_lv_pmos[igd] + @n.xbias.xm12.nsg13_lv_pmos[igb]
 let ig_replica_pa = ig_replica_pa + @n.xbias.xm13.nsg13_lv_pmos[igs] + @n.xbias.xm13.nsg13_lv_pmos[igd] + @n.xbias.xm13.nsg13_lv_pmos[igb]
-let ig_replica_pa = ig_replica_pa + @n.xbias.xm14.nsg13_lv_pmos[igs] + @n.xbias.xm14.nsg13_lv_pmos[igd] + @n.xbias.xm14.nsg13_lv_pmos[igb]
+let ig_replica_pa = ig_replica_pa + @n.xbias.xm32.nsg13_lv_pmos[igs] + @n.xbias.xm32.nsg13_lv_pmos[igd] + @n.xbias.xm32.nsg13_lv_pmos[igb]
 let ig_replica_pa = ig_replica_pa + @n.xbias.xm15.nsg13_lv_pmos[igs] + @n.xbias.xm15.nsg13_lv_pmos[igd] + @n.xbias.xm15.nsg13_lv_pmos[igb]
 let ig_replica_pa = 1e12*ig_replica_pa
-let i_sink_pa = 1e12*@n.xpr.xm3.nsg13_hv_nmos[ids]
+let i_sink_pa = 1e12*(@n.xpr.xm3.nsg13_lv_nmos[ids] - @n.xpr.xm3.nsg13_lv_nmos[igd])
+let i_sense_pa = 1e12*(@n.xbias.xm14.nsg13_lv_nmos[ids] - @n.xbias.xm14.nsg13_lv_nmos[igd])
 let sink_ratio = i_sink_pa/ig_input_pa
 let idd_pr_na = -1e9*i(vddpr)
 let idd_bias_na = -1e9*i(vdd)
 let r_switch_off_gohm = 1e-9/@n.xpr.xm4.nsg13_lv_nmos[gds]
 
-* a transient op left unsettled shows as a diode that does not carry its feed
-let vpr_error = abs(@n.xbias.xm9.nsg13_hv_nmos[ids]/@n.xbias.xm8.nsg13_lv_pmos[ids] - 1)
-let vlk_error = abs(1e12*@n.xbias.xm16.nsg13_hv_nmos[ids]/ig_replica_pa - 1)
+* a transient op left unsettled shows as a line that does not carry its feed,
+* or as a replica gate away from vcm
+let vpr_error = abs((@n.xbias.xm9.nsg13_lv_nmos[ids] + @n.xbias.xm25.nsg13_lv_pmos[ids])/@n.xbias.xm8.nsg13_lv_pmos[ids] - 1)
+let gate_error_mv = 1000*abs(v(xbias.lkgate) - v(vcm))
 let input_error = abs(i(vingate)/$ig_input - 1)
 let settled = 0
-if vpr_error < 0.01 & vlk_error < 0.01 & input_error < 0.01
+if vpr_error < 0.01 & gate_error_mv < 20 & input_error < 0.01
   let settled = 1
 end
 if settled < 1
@@ -83,6 +86,7 @@ echo "shift_mv = $&shift_mv"
 echo "ig_input_pa = $&ig_input_pa"
 echo "ig_replica_pa = $&ig_replica_pa"
 echo "i_sink_pa = $&i_sink_pa"
+echo "i_sense_pa = $&i_sense_pa"
 echo "sink_ratio = $&sink_ratio"
 echo "r_switch_off_gohm = $&r_switch_off_gohm"
 echo "idd_pr_na = $&idd_pr_na"
@@ -93,6 +97,7 @@ echo "v_vbp = $&v(vbp)"
 echo "v_vrz = $&v(vrz)"
 echo "v_vpr = $&v(vpr)"
 echo "v_vlk = $&v(vlk)"
+echo "v_lkgate = $&v(xbias.lkgate)"
 set supply = $&supply
 let a_op = v(a)
 set a_op = $&a_op

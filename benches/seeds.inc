@@ -9,8 +9,6 @@
 .nodeset v(xdut.vlk) = {seed_xdut_vlk}
 .param seed_xdut_xprp_n1 = {vcm}
 .nodeset v(xdut.xprp.n1) = {seed_xdut_xprp_n1}
-.param seed_xdut_xprp_vsource = {vcm}
-.nodeset v(xdut.xprp.vsource) = {seed_xdut_xprp_vsource}
 .param seed_xdut_xprp_x1_g = {vcm}
 .nodeset v(xdut.xprp.x1.g) = {seed_xdut_xprp_x1_g}
 .param seed_xdut_xprp_x1_m = {vcm}
@@ -79,6 +77,8 @@
 .nodeset v(xdut.xprp.x7.y) = {seed_xdut_xprp_x7_y}
 .param seed_xdut_xprp_x7_z = {vcm}
 .nodeset v(xdut.xprp.x7.z) = {seed_xdut_xprp_x7_z}
+.param seed_xdut_xprp_n8 = {vcm}
+.nodeset v(xdut.xprp.n8) = {seed_xdut_xprp_n8}
 .param seed_xdut_xprp_x8_g = {vcm}
 .nodeset v(xdut.xprp.x8.g) = {seed_xdut_xprp_x8_g}
 .param seed_xdut_xprp_x8_m = {vcm}
@@ -87,12 +87,48 @@
 .nodeset v(xdut.xprp.x8.y) = {seed_xdut_xprp_x8_y}
 .param seed_xdut_xprp_x8_z = {vcm}
 .nodeset v(xdut.xprp.x8.z) = {seed_xdut_xprp_x8_z}
+.param seed_xdut_xprp_n9 = {vcm}
+.nodeset v(xdut.xprp.n9) = {seed_xdut_xprp_n9}
+.param seed_xdut_xprp_x9_g = {vcm}
+.nodeset v(xdut.xprp.x9.g) = {seed_xdut_xprp_x9_g}
+.param seed_xdut_xprp_x9_m = {vcm}
+.nodeset v(xdut.xprp.x9.m) = {seed_xdut_xprp_x9_m}
+.param seed_xdut_xprp_x9_y = {vcm}
+.nodeset v(xdut.xprp.x9.y) = {seed_xdut_xprp_x9_y}
+.param seed_xdut_xprp_x9_z = {vcm}
+.nodeset v(xdut.xprp.x9.z) = {seed_xdut_xprp_x9_z}
+.param seed_xdut_xprp_n10 = {vcm}
+.nodeset v(xdut.xprp.n10) = {seed_xdut_xprp_n10}
+.param seed_xdut_xprp_x10_g = {vcm}
+.nodeset v(xdut.xprp.x10.g) = {seed_xdut_xprp_x10_g}
+.param seed_xdut_xprp_x10_m = {vcm}
+.nodeset v(xdut.xprp.x10.m) = {seed_xdut_xprp_x10_m}
+.param seed_xdut_xprp_x10_y = {vcm}
+.nodeset v(xdut.xprp.x10.y) = {seed_xdut_xprp_x10_y}
+.param seed_xdut_xprp_x10_z = {vcm}
+.nodeset v(xdut.xprp.x10.z) = {seed_xdut_xprp_x10_z}
+.param seed_xdut_xprp_n11 = {vcm}
+.nodeset v(xdut.xprp.n11) = {seed_xdut_xprp_n11}
+.param seed_xdut_xprp_x11_g = {vcm}
+.nodeset v(xdut.xprp.x11.g) = {seed_xdut_xprp_x11_g}
+.param seed_xdut_xprp_x11_m = {vcm}
+.nodeset v(xdut.xprp.x11.m) = {seed_xdut_xprp_x11_m}
+.param seed_xdut_xprp_x11_y = {vcm}
+.nodeset v(xdut.xprp.x11.y) = {seed_xdut_xprp_x11_y}
+.param seed_xdut_xprp_x11_z = {vcm}
+.nodeset v(xdut.xprp.x11.z) = {seed_xdut_xprp_x11_z}
+.param seed_xdut_xprp_x12_g = {vcm}
+.nodeset v(xdut.xprp.x12.g) = {seed_xdut_xprp_x12_g}
+.param seed_xdut_xprp_x12_m = {vcm}
+.nodeset v(xdut.xprp.x12.m) = {seed_xdut_xprp_x12_m}
+.param seed_xdut_xprp_x12_y = {vcm}
+.nodeset v(xdut.xprp.x12.y) = {seed_xdut_xprp_x12_y}
+.param seed_xdut_xprp_x12_z = {vcm}
+.nodeset v(xdut.xprp.x12.z) = {seed_xdut_xprp_x12_z}
 .param seed_xdut_xprp_reset = {vcm}
 .nodeset v(xdut.xprp.reset) = {seed_xdut_xprp_reset}
 .param seed_xdut_xprn_n1 = {vcm}
 .nodeset v(xdut.xprn.n1) = {seed_xdut_xprn_n1}
-.param seed_xdut_xprn_vsource = {vcm}
-.nodeset v(xdut.xprn.vsource) = {seed_xdut_xprn_vsource}
 .param seed_xdut_xprn_x1_g = {vcm}
 .nodeset v(xdut.xprn.x1.g) = {seed_xdut_xprn_x1_g}
 .param seed_xdut_xprn_x1_m = {vcm}
@@ -161,6 +197,8 @@
 .nodeset v(xdut.xprn.x7.y) = {seed_xdut_xprn_x7_y}
 .param seed_xdut_xprn_x7_z = {vcm}
 .nodeset v(xdut.xprn.x7.z) = {seed_xdut_xprn_x7_z}
+.param seed_xdut_xprn_n8 = {vcm}
+.nodeset v(xdut.xprn.n8) = {seed_xdut_xprn_n8}
 .param seed_xdut_xprn_x8_g = {vcm}
 .nodeset v(xdut.xprn.x8.g) = {seed_xdut_xprn_x8_g}
 .param seed_xdut_xprn_x8_m = {vcm}
@@ -169,6 +207,44 @@
 .nodeset v(xdut.xprn.x8.y) = {seed_xdut_xprn_x8_y}
 .param seed_xdut_xprn_x8_z = {vcm}
 .nodeset v(xdut.xprn.x8.z) = {seed_xdut_xprn_x8_z}
+.param seed_xdut_xprn_n9 = {vcm}
+.nodeset v(xdut.xprn.n9) = {seed_xdut_xprn_n9}
+.param seed_xdut_xprn_x9_g = {vcm}
+.nodeset v(xdut.xprn.x9.g) = {seed_xdut_xprn_x9_g}
+.param seed_xdut_xprn_x9_m = {vcm}
+.nodeset v(xdut.xprn.x9.m) = {seed_xdut_xprn_x9_m}
+.param seed_xdut_xprn_x9_y = {vcm}
+.nodeset v(xdut.xprn.x9.y) = {seed_xdut_xprn_x9_y}
+.param seed_xdut_xprn_x9_z = {vcm}
+.nodeset v(xdut.xprn.x9.z) = {seed_xdut_xprn_x9_z}
+.param seed_xdut_xprn_n10 = {vcm}
+.nodeset v(xdut.xprn.n10) = {seed_xdut_xprn_n10}
+.param seed_xdut_xprn_x10_g = {vcm}
+.nodeset v(xdut.xprn.x10.g) = {seed_xdut_xprn_x10_g}
+.param seed_xdut_xprn_x10_m = {vcm}
+.nodeset v(xdut.xprn.x10.m) = {seed_xdut_xprn_x10_m}
+.param seed_xdut_xprn_x10_y = {vcm}
+.nodeset v(xdut.xprn.x10.y) = {seed_xdut_xprn_x10_y}
+.param seed_xdut_xprn_x10_z = {vcm}
+.nodeset v(xdut.xprn.x10.z) = {seed_xdut_xprn_x10_z}
+.param seed_xdut_xprn_n11 = {vcm}
+.nodeset v(xdut.xprn.n11) = {seed_xdut_xprn_n11}
+.param seed_xdut_xprn_x11_g = {vcm}
+.nodeset v(xdut.xprn.x11.g) = {seed_xdut_xprn_x11_g}
+.param seed_xdut_xprn_x11_m = {vcm}
+.nodeset v(xdut.xprn.x11.m) = {seed_xdut_xprn_x11_m}
+.param seed_xdut_xprn_x11_y = {vcm}
+.nodeset v(xdut.xprn.x11.y) = {seed_xdut_xprn_x11_y}
+.param seed_xdut_xprn_x11_z = {vcm}
+.nodeset v(xdut.xprn.x11.z) = {seed_xdut_xprn_x11_z}
+.param seed_xdut_xprn_x12_g = {vcm}
+.nodeset v(xdut.xprn.x12.g) = {seed_xdut_xprn_x12_g}
+.param seed_xdut_xprn_x12_m = {vcm}
+.nodeset v(xdut.xprn.x12.m) = {seed_xdut_xprn_x12_m}
+.param seed_xdut_xprn_x12_y = {vcm}
+.nodeset v(xdut.xprn.x12.y) = {seed_xdut_xprn_x12_y}
+.param seed_xdut_xprn_x12_z = {vcm}
+.nodeset v(xdut.xprn.x12.z) = {seed_xdut_xprn_x12_z}
 .param seed_xdut_xprn_reset = {vcm}
 .nodeset v(xdut.xprn.reset) = {seed_xdut_xprn_reset}
 .param seed_xdut_xbias_refbottom = {vcm}
@@ -185,6 +261,8 @@
 .nodeset v(xdut.xbias.pr3) = {seed_xdut_xbias_pr3}
 .param seed_xdut_xbias_pr4 = {vcm}
 .nodeset v(xdut.xbias.pr4) = {seed_xdut_xbias_pr4}
+.param seed_xdut_xbias_prtop = {vcm}
+.nodeset v(xdut.xbias.prtop) = {seed_xdut_xbias_prtop}
 .param seed_xdut_xbias_lk4 = {vcm}
 .nodeset v(xdut.xbias.lk4) = {seed_xdut_xbias_lk4}
 .param seed_xdut_xbias_lk5 = {vcm}
@@ -195,12 +273,16 @@
 .nodeset v(xdut.xbias.lk7) = {seed_xdut_xbias_lk7}
 .param seed_xdut_xbias_lksource = {vcm}
 .nodeset v(xdut.xbias.lksource) = {seed_xdut_xbias_lksource}
-.param seed_xdut_xbias_lk1 = {vcm}
-.nodeset v(xdut.xbias.lk1) = {seed_xdut_xbias_lk1}
-.param seed_xdut_xbias_lk2 = {vcm}
-.nodeset v(xdut.xbias.lk2) = {seed_xdut_xbias_lk2}
-.param seed_xdut_xbias_lk3 = {vcm}
-.nodeset v(xdut.xbias.lk3) = {seed_xdut_xbias_lk3}
+.param seed_xdut_xbias_lkgate = {vcm}
+.nodeset v(xdut.xbias.lkgate) = {seed_xdut_xbias_lkgate}
+.param seed_xdut_xbias_lt1 = {vcm}
+.nodeset v(xdut.xbias.lt1) = {seed_xdut_xbias_lt1}
+.param seed_xdut_xbias_lt2 = {vcm}
+.nodeset v(xdut.xbias.lt2) = {seed_xdut_xbias_lt2}
+.param seed_xdut_xbias_lktail = {vcm}
+.nodeset v(xdut.xbias.lktail) = {seed_xdut_xbias_lktail}
+.param seed_xdut_xbias_lkref = {vcm}
+.nodeset v(xdut.xbias.lkref) = {seed_xdut_xbias_lkref}
 .param seed_outp = {vcm}
 .nodeset v(outp) = {seed_outp}
 .param seed_outn = {vcm}

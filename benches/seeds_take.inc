@@ -10,8 +10,6 @@ let seed_xdut_vlk = v(xdut.vlk)[last]
 alterparam seed_xdut_vlk = $&seed_xdut_vlk
 let seed_xdut_xprp_n1 = v(xdut.xprp.n1)[last]
 alterparam seed_xdut_xprp_n1 = $&seed_xdut_xprp_n1
-let seed_xdut_xprp_vsource = v(xdut.xprp.vsource)[last]
-alterparam seed_xdut_xprp_vsource = $&seed_xdut_xprp_vsource
 let seed_xdut_xprp_x1_g = v(xdut.xprp.x1.g)[last]
 alterparam seed_xdut_xprp_x1_g = $&seed_xdut_xprp_x1_g
 let seed_xdut_xprp_x1_m = v(xdut.xprp.x1.m)[last]
@@ -80,6 +78,8 @@ let seed_xdut_xprp_x7_y = v(xdut.xprp.x7.y)[last]
 alterparam seed_xdut_xprp_x7_y = $&seed_xdut_xprp_x7_y
 let seed_xdut_xprp_x7_z = v(xdut.xprp.x7.z)[last]
 alterparam seed_xdut_xprp_x7_z = $&seed_xdut_xprp_x7_z
+let seed_xdut_xprp_n8 = v(xdut.xprp.n8)[last]
+alterparam seed_xdut_xprp_n8 = $&seed_xdut_xprp_n8
 let seed_xdut_xprp_x8_g = v(xdut.xprp.x8.g)[last]
 alterparam seed_xdut_xprp_x8_g = $&seed_xdut_xprp_x8_g
 let seed_xdut_xprp_x8_m = v(xdut.xprp.x8.m)[last]
@@ -88,12 +88,48 @@ let seed_xdut_xprp_x8_y = v(xdut.xprp.x8.y)[last]
 alterparam seed_xdut_xprp_x8_y = $&seed_xdut_xprp_x8_y
 let seed_xdut_xprp_x8_z = v(xdut.xprp.x8.z)[last]
 alterparam seed_xdut_xprp_x8_z = $&seed_xdut_xprp_x8_z
+let seed_xdut_xprp_n9 = v(xdut.xprp.n9)[last]
+alterparam seed_xdut_xprp_n9 = $&seed_xdut_xprp_n9
+let seed_xdut_xprp_x9_g = v(xdut.xprp.x9.g)[last]
+alterparam seed_xdut_xprp_x9_g = $&seed_xdut_xprp_x9_g
+let seed_xdut_xprp_x9_m = v(xdut.xprp.x9.m)[last]
+alterparam seed_xdut_xprp_x9_m = $&seed_xdut_xprp_x9_m
+let seed_xdut_xprp_x9_y = v(xdut.xprp.x9.y)[last]
+alterparam seed_xdut_xprp_x9_y = $&seed_xdut_xprp_x9_y
+let seed_xdut_xprp_x9_z = v(xdut.xprp.x9.z)[last]
+alterparam seed_xdut_xprp_x9_z = $&seed_xdut_xprp_x9_z
+let seed_xdut_xprp_n10 = v(xdut.xprp.n10)[last]
+alterparam seed_xdut_xprp_n10 = $&seed_xdut_xprp_n10
+let seed_xdut_xprp_x10_g = v(xdut.xprp.x10.g)[last]
+alterparam seed_xdut_xprp_x10_g = $&seed_xdut_xprp_x10_g
+let seed_xdut_xprp_x10_m = v(xdut.xprp.x10.m)[last]
+alterparam seed_xdut_xprp_x10_m = $&seed_xdut_xprp_x10_m
+let seed_xdut_xprp_x10_y = v(xdut.xprp.x10.y)[last]
+alterparam seed_xdut_xprp_x10_y = $&seed_xdut_xprp_x10_y
+let seed_xdut_xprp_x10_z = v(xdut.xprp.x10.z)[last]
+alterparam seed_xdut_xprp_x10_z = $&seed_xdut_xprp_x10_z
+let seed_xdut_xprp_n11 = v(xdut.xprp.n11)[last]
+alterparam seed_xdut_xprp_n11 = $&seed_xdut_xprp_n11
+let seed_xdut_xprp_x11_g = v(xdut.xprp.x11.g)[last]
+alterparam seed_xdut_xprp_x11_g = $&seed_xdut_xprp_x11_g
+let seed_xdut_xprp_x11_m = v(xdut.xprp.x11.m)[last]
+alterparam seed_xdut_xprp_x11_m = $&seed_xdut_xprp_x11_m
+let seed_xdut_xprp_x11_y = v(xdut.xprp.x11.y)[last]
+alterparam seed_xdut_xprp_x11_y = $&seed_xdut_xprp_x11_y
+let seed_xdut_xprp_x11_z = v(xdut.xprp.x11.z)[last]
+alterparam seed_xdut_xprp_x11_z = $&seed_xdut_xprp_x11_z
+let seed_xdut_xprp_x12_g = v(xdut.xprp.x12.g)[last]
+alterparam seed_xdut_xprp_x12_g = $&seed_xdut_xprp_x12_g
+let seed_xdut_xprp_x12_m = v(xdut.xprp.x12.m)[last]
+alterparam seed_xdut_xprp_x12_m = $&seed_xdut_xprp_x12_m
+let seed_xdut_xprp_x12_y = v(xdut.xprp.x12.y)[last]
+alterparam seed_xdut_xprp_x12_y = $&seed_xdut_xprp_x12_y
+let seed_xdut_xprp_x12_z = v(xdut.xprp.x12.z)[last]
+alterparam seed_xdut_xprp_x12_z = $&seed_xdut_xprp_x12_z
 let seed_xdut_xprp_reset = v(xdut.xprp.reset)[last]
 alterparam seed_xdut_xprp_reset = $&seed_xdut_xprp_reset
 let seed_xdut_xprn_n1 = v(xdut.xprn.n1)[last]
 alterparam seed_xdut_xprn_n1 = $&seed_xdut_xprn_n1
-let seed_xdut_xprn_vsource = v(xdut.xprn.vsource)[last]
-alterparam seed_xdut_xprn_vsource = $&seed_xdut_xprn_vsource
 let seed_xdut_xprn_x1_g = v(xdut.xprn.x1.g)[last]
 alterparam seed_xdut_xprn_x1_g = $&seed_xdut_xprn_x1_g
 let seed_xdut_xprn_x1_m = v(xdut.xprn.x1.m)[last]
@@ -162,6 +198,8 @@ let seed_xdut_xprn_x7_y = v(xdut.xprn.x7.y)[last]
 alterparam seed_xdut_xprn_x7_y = $&seed_xdut_xprn_x7_y
 let seed_xdut_xprn_x7_z = v(xdut.xprn.x7.z)[last]
 alterparam seed_xdut_xprn_x7_z = $&seed_xdut_xprn_x7_z
+let seed_xdut_xprn_n8 = v(xdut.xprn.n8)[last]
+alterparam seed_xdut_xprn_n8 = $&seed_xdut_xprn_n8
 let seed_xdut_xprn_x8_g = v(xdut.xprn.x8.g)[last]
 alterparam seed_xdut_xprn_x8_g = $&seed_xdut_xprn_x8_g
 let seed_xdut_xprn_x8_m = v(xdut.xprn.x8.m)[last]
@@ -170,6 +208,44 @@ let seed_xdut_xprn_x8_y = v(xdut.xprn.x8.y)[last]
 alterparam seed_xdut_xprn_x8_y = $&seed_xdut_xprn_x8_y
 let seed_xdut_xprn_x8_z = v(xdut.xprn.x8.z)[last]
 alterparam seed_xdut_xprn_x8_z = $&seed_xdut_xprn_x8_z
+let seed_xdut_xprn_n9 = v(xdut.xprn.n9)[last]
+alterparam seed_xdut_xprn_n9 = $&seed_xdut_xprn_n9
+let seed_xdut_xprn_x9_g = v(xdut.xprn.x9.g)[last]
+alterparam seed_xdut_xprn_x9_g = $&seed_xdut_xprn_x9_g
+let seed_xdut_xprn_x9_m = v(xdut.xprn.x9.m)[last]
+alterparam seed_xdut_xprn_x9_m = $&seed_xdut_xprn_x9_m
+let seed_xdut_xprn_x9_y = v(xdut.xprn.x9.y)[last]
+alterparam seed_xdut_xprn_x9_y = $&seed_xdut_xprn_x9_y
+let seed_xdut_xprn_x9_z = v(xdut.xprn.x9.z)[last]
+alterparam seed_xdut_xprn_x9_z = $&seed_xdut_xprn_x9_z
+let seed_xdut_xprn_n10 = v(xdut.xprn.n10)[last]
+alterparam seed_xdut_xprn_n10 = $&seed_xdut_xprn_n10
+let seed_xdut_xprn_x10_g = v(xdut.xprn.x10.g)[last]
+alterparam seed_xdut_xprn_x10_g = $&seed_xdut_xprn_x10_g
+let seed_xdut_xprn_x10_m = v(xdut.xprn.x10.m)[last]
+alterparam seed_xdut_xprn_x10_m = $&seed_xdut_xprn_x10_m
+let seed_xdut_xprn_x10_y = v(xdut.xprn.x10.y)[last]
+alterparam seed_xdut_xprn_x10_y = $&seed_xdut_xprn_x10_y
+let seed_xdut_xprn_x10_z = v(xdut.xprn.x10.z)[last]
+alterparam seed_xdut_xprn_x10_z = $&seed_xdut_xprn_x10_z
+let seed_xdut_xprn_n11 = v(xdut.xprn.n11)[last]
+alterparam seed_xdut_xprn_n11 = $&seed_xdut_xprn_n11
+let seed_xdut_xprn_x11_g = v(xdut.xprn.x11.g)[last]
+alterparam seed_xdut_xprn_x11_g = $&seed_xdut_xprn_x11_g
+let seed_xdut_xprn_x11_m = v(xdut.xprn.x11.m)[last]
+alterparam seed_xdut_xprn_x11_m = $&seed_xdut_xprn_x11_m
+let seed_xdut_xprn_x11_y = v(xdut.xprn.x11.y)[last]
+alterparam seed_xdut_xprn_x11_y = $&seed_xdut_xprn_x11_y
+let seed_xdut_xprn_x11_z = v(xdut.xprn.x11.z)[last]
+alterparam seed_xdut_xprn_x11_z = $&seed_xdut_xprn_x11_z
+let seed_xdut_xprn_x12_g = v(xdut.xprn.x12.g)[last]
+alterparam seed_xdut_xprn_x12_g = $&seed_xdut_xprn_x12_g
+let seed_xdut_xprn_x12_m = v(xdut.xprn.x12.m)[last]
+alterparam seed_xdut_xprn_x12_m = $&seed_xdut_xprn_x12_m
+let seed_xdut_xprn_x12_y = v(xdut.xprn.x12.y)[last]
+alterparam seed_xdut_xprn_x12_y = $&seed_xdut_xprn_x12_y
+let seed_xdut_xprn_x12_z = v(xdut.xprn.x12.z)[last]
+alterparam seed_xdut_xprn_x12_z = $&seed_xdut_xprn_x12_z
 let seed_xdut_xprn_reset = v(xdut.xprn.reset)[last]
 alterparam seed_xdut_xprn_reset = $&seed_xdut_xprn_reset
 let seed_xdut_xbias_refbottom = v(xdut.xbias.refbottom)[last]
@@ -186,6 +262,8 @@ let seed_xdut_xbias_pr3 = v(xdut.xbias.pr3)[last]
 alterparam seed_xdut_xbias_pr3 = $&seed_xdut_xbias_pr3
 let seed_xdut_xbias_pr4 = v(xdut.xbias.pr4)[last]
 alterparam seed_xdut_xbias_pr4 = $&seed_xdut_xbias_pr4
+let seed_xdut_xbias_prtop = v(xdut.xbias.prtop)[last]
+alterparam seed_xdut_xbias_prtop = $&seed_xdut_xbias_prtop
 let seed_xdut_xbias_lk4 = v(xdut.xbias.lk4)[last]
 alterparam seed_xdut_xbias_lk4 = $&seed_xdut_xbias_lk4
 let seed_xdut_xbias_lk5 = v(xdut.xbias.lk5)[last]
@@ -196,12 +274,16 @@ let seed_xdut_xbias_lk7 = v(xdut.xbias.lk7)[last]
 alterparam seed_xdut_xbias_lk7 = $&seed_xdut_xbias_lk7
 let seed_xdut_xbias_lksource = v(xdut.xbias.lksource)[last]
 alterparam seed_xdut_xbias_lksource = $&seed_xdut_xbias_lksource
-let seed_xdut_xbias_lk1 = v(xdut.xbias.lk1)[last]
-alterparam seed_xdut_xbias_lk1 = $&seed_xdut_xbias_lk1
-let seed_xdut_xbias_lk2 = v(xdut.xbias.lk2)[last]
-alterparam seed_xdut_xbias_lk2 = $&seed_xdut_xbias_lk2
-let seed_xdut_xbias_lk3 = v(xdut.xbias.lk3)[last]
-alterparam seed_xdut_xbias_lk3 = $&seed_xdut_xbias_lk3
+let seed_xdut_xbias_lkgate = v(xdut.xbias.lkgate)[last]
+alterparam seed_xdut_xbias_lkgate = $&seed_xdut_xbias_lkgate
+let seed_xdut_xbias_lt1 = v(xdut.xbias.lt1)[last]
+alterparam seed_xdut_xbias_lt1 = $&seed_xdut_xbias_lt1
+let seed_xdut_xbias_lt2 = v(xdut.xbias.lt2)[last]
+alterparam seed_xdut_xbias_lt2 = $&seed_xdut_xbias_lt2
+let seed_xdut_xbias_lktail = v(xdut.xbias.lktail)[last]
+alterparam seed_xdut_xbias_lktail = $&seed_xdut_xbias_lktail
+let seed_xdut_xbias_lkref = v(xdut.xbias.lkref)[last]
+alterparam seed_xdut_xbias_lkref = $&seed_xdut_xbias_lkref
 let seed_outp = v(outp)[last]
 alterparam seed_outp = $&seed_outp
 let seed_outn = v(outn)[last]

@@ -33,12 +33,12 @@ XCfp xp outn cap_cmim w=11.5u l=11.5u
 XCfn xn outp cap_cmim w=11.5u l=11.5u
 
 * dc feedback and reset
-XPRp xp outn rst vpr vlk vdd vss telota_pr
-XPRn xn outp rst vpr vlk vdd vss telota_pr
+XPRp xp outn rst vbp vpr vlk vdd vss telota_pr
+XPRn xn outp rst vbp vpr vlk vdd vss telota_pr
 
 * ota, sensing the outputs, and bias
 Xcore xp xn op on outp outn vcm vbp vrz vdd vss telota_core
-Xbias iref vbp vrz vpr vlk vdd vss telota_bias
+Xbias iref vbp vrz vpr vlk vcm vdd vss telota_bias
 
 * estimated wire loads
 XWxp xp vss cparasitic c=15f

@@ -1,4 +1,4 @@
-.subckt telota_bias iref vbp vrz vpr vlk vdd vss
+.subckt telota_bias iref vbp vrz vpr vlk vcm vdd vss
 * reference mirror, cascoded because the lv nmos current moves 40 % between 0.2 V and 0.9 V drain
 XM1 refbottom refbottom vss vss sg13_lv_nmos w=2u l=4u  ; IC 1.0, takes iref
 XM17 iref iref refbottom vss sg13_lv_nmos w=2u l=4u  ; IC 1.0, cascode bias diode
@@ -11,27 +11,34 @@ XM4 vrz vbp vdd vdd sg13_lv_pmos w=8u l=4u  ; IC 1.1, one unit, 0.1 uA
 XM5 vrz vrz zbottom vss sg13_lv_nmos w=1u l=4u  ; IC 2.0, top diode
 XM6 zbottom zbottom vss vss sg13_lv_nmos w=0.4u l=8u  ; IC 10, current density and length of stage-2 M5, so its top sits at d1
 
-* pseudo-resistor sink line, 3.1 nA into eight thick-oxide units
-* A long copy of vbp carries about 20 % more than its aspect ratio gives, so
-* the currents noted on the stacks below are the simulated ones.
-XM7 pr1 vbp vdd vdd sg13_lv_pmos w=1u l=4u  ; IC 1.3 with XM8 and XM19 to XM21, 20u stack for a 1/32 copy
+* element sink line
+XM7 pr1 vbp vdd vdd sg13_lv_pmos w=1u l=4u  ; 20u stack for a 1/32 copy
 XM19 pr2 vbp pr1 vdd sg13_lv_pmos w=1u l=4u  ; segment 2 of 5
 XM20 pr3 vbp pr2 vdd sg13_lv_pmos w=1u l=4u  ; segment 3 of 5
 XM21 pr4 vbp pr3 vdd sg13_lv_pmos w=1u l=4u  ; segment 4 of 5
-XM8 vpr vbp pr4 vdd sg13_lv_pmos w=1u l=4u  ; segment 5 of 5, 3.1 nA
-XM9 vpr vpr vss vss sg13_hv_nmos w=8u l=10u ng=8  ; IC 0.08, eight units of the element sink
+XM8 prtop vbp pr4 vdd sg13_lv_pmos w=1u l=4u  ; segment 5 of 5
+XM9 prtop vpr vss vss sg13_lv_nmos w=2u l=80u ng=4  ; four element sinks
+XM25 prtop vpr vpr prtop sg13_lv_pmos w=1u l=4u  ; level shift
+XM26 vpr vpr vss vss sg13_lv_nmos w=0.5u l=80u  ; one element sink as a diode
 
 * gate-current replica
-* The replica is a 4 x 10u stack of 100 um2 of gate (one input device has 67.5 um2)
-* run near the pair's current density, so it sits near the pair's Vsg with 3.6 nA.
-XM10 lk4 vbp vdd vdd sg13_lv_pmos w=1.2u l=4u  ; IC 1.3 with XM11 and XM22 to XM24, 20u stack for a 1/28 copy
-XM22 lk5 vbp lk4 vdd sg13_lv_pmos w=1.2u l=4u  ; segment 2 of 5
-XM23 lk6 vbp lk5 vdd sg13_lv_pmos w=1.2u l=4u  ; segment 3 of 5
-XM24 lk7 vbp lk6 vdd sg13_lv_pmos w=1.2u l=4u  ; segment 4 of 5
-XM11 lksource vbp lk7 vdd sg13_lv_pmos w=1.2u l=4u  ; segment 5 of 5, 3.6 nA
-XM12 lk1 vlk lksource lksource sg13_lv_pmos w=2.5u l=10u  ; IC 1.25 for the stack, near the density of the input pair
-XM13 lk2 vlk lk1 lksource sg13_lv_pmos w=2.5u l=10u  ; replica segment 2
-XM14 lk3 vlk lk2 lksource sg13_lv_pmos w=2.5u l=10u  ; replica segment 3
-XM15 vss vlk lk3 lksource sg13_lv_pmos w=2.5u l=10u  ; replica segment 4
-XM16 vlk vlk vss vss sg13_hv_nmos w=5u l=10u ng=5  ; IC 4e-4, takes the replica gate current, five units against six in each sink, thick oxide for pA
+XM10 lk4 vbp vdd vdd sg13_lv_pmos w=1u l=4u  ; 20u stack for a 1/28 copy
+XM22 lk5 vbp lk4 vdd sg13_lv_pmos w=1u l=4u  ; segment 2 of 5
+XM23 lk6 vbp lk5 vdd sg13_lv_pmos w=1u l=4u  ; segment 3 of 5
+XM24 lk7 vbp lk6 vdd sg13_lv_pmos w=1u l=4u  ; segment 4 of 5
+XM11 lksource vbp lk7 vdd sg13_lv_pmos w=1u l=4u  ; segment 5 of 5
+XM12 zbottom lkgate lksource lksource sg13_lv_pmos w=1u l=20u  ; long replica
+XM13 lksource lkgate lksource lksource sg13_lv_pmos w=2.8u l=1.5u  ; short replica
+XM32 zbottom lkgate zbottom zbottom sg13_lv_pmos w=2.5u l=0.5u  ; drain-side replica
+XM14 lkgate vss vlk vss sg13_lv_nmos w=1u l=20u  ; sense device
+
+* loop holding the replica gate at vcm
+XM27 lt1 vbp vdd vdd sg13_lv_pmos w=1u l=10u  ; tail, 30u stack
+XM28 lt2 vbp lt1 vdd sg13_lv_pmos w=1u l=10u  ; segment 2 of 3
+XM29 lktail vbp lt2 vdd sg13_lv_pmos w=1u l=10u  ; segment 3 of 3
+XM15 vlk lkgate lktail lktail sg13_lv_pmos w=0.5u l=1u  ; input on the replica gate
+XM16 lkref vcm lktail lktail sg13_lv_pmos w=0.5u l=1u  ; input on vcm
+XM30 lkref lkref vss vss sg13_lv_nmos w=0.5u l=80u  ; mirror diode
+XM31 vlk lkref vss vss sg13_lv_nmos w=0.5u l=80u  ; mirror output
+XC1 lkgate vlk cap_cmim w=8u l=8u  ; miller capacitor
 .ends telota_bias

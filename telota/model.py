@@ -248,7 +248,7 @@ Vcm vcm 0 {{vcm}}
 Iref 0 iref {{iref}}
 Vddc vdd vddc 0
 
-Xbias iref vbp vrz vpr vlk vdd vss telota_bias
+Xbias iref vbp vrz vpr vlk vcm vdd vss telota_bias
 Xcore ip in op on op on vcm vbp vrz vddc vss telota_core
 
 * loads of the closed loop: next stage, wire and Cf, whose far side is a virtual ground
@@ -302,7 +302,7 @@ Vss vss 0 0
 Vcm vcm 0 {{vcm}}
 Iref 0 iref {{iref}}
 
-Xbias iref vbp vrz vpr vlk vdd vss telota_bias
+Xbias iref vbp vrz vpr vlk vcm vdd vss telota_bias
 Xcore ip in op on op on vcm vbp vrz vdd vss telota_core
 XCLp op vss cap_cmim w=25.77u l=25.77u
 XCLn on vss cap_cmim w=25.77u l=25.77u

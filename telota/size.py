@@ -204,47 +204,63 @@ BIAS = [
            current=0.1e-6, l=8.0, finger_w=0.1, density_of="load"),
 ] + [
     fixed(name, nodes, "sg13_lv_pmos", 1.0, 4.0,
-          "vpr line, 5 x 4 um stack of the 1 um finger, a 1/32 copy of vbp at 3.1 nA", current=3.1e-9,
+          "element sink line, 5 x 4 um stack of the 1 um finger, a 1/32 copy of vbp at 3.1 nA", current=3.1e-9,
           segments=5)
     for name, nodes in (("XM7", "pr1 vbp vdd vdd"), ("XM19", "pr2 vbp pr1 vdd"), ("XM20", "pr3 vbp pr2 vdd"),
-                        ("XM21", "pr4 vbp pr3 vdd"), ("XM8", "vpr vbp pr4 vdd"))
+                        ("XM21", "pr4 vbp pr3 vdd"), ("XM8", "prtop vbp pr4 vdd"))
 ] + [
-    fixed("XM9", "vpr vpr vss vss", "sg13_hv_nmos", 8.0, 10.0,
-          "eight units of the element sink, thick oxide", ng=8),
+    fixed("XM9", "prtop vpr vss vss", "sg13_lv_nmos", 2.0, 80.0,
+          "four element sinks, drain lifted to near the element gates by XM25", ng=4, current=2.5e-9),
+    fixed("XM25", "prtop vpr vpr prtop", "sg13_lv_pmos", 1.0, 4.0,
+          "level shift, so XM9 stays saturated at ff where vpr is near 50 mV", current=0.6e-9),
+    fixed("XM26", "vpr vpr vss vss", "sg13_lv_nmos", 0.5, 80.0, "one element sink as the diode under XM25",
+          current=0.6e-9),
 ] + [
-    fixed(name, nodes, "sg13_lv_pmos", 1.2, 4.0,
-          "vlk line, 5 x 4 um stack of the 1.2 um finger, a 1/28 copy of vbp at 3.6 nA", current=3.6e-9,
+    fixed(name, nodes, "sg13_lv_pmos", 1.0, 4.0,
+          "replica line, 5 x 4 um stack of the 1 um finger, a 1/32 copy of vbp at 3.1 nA", current=3.1e-9,
           segments=5)
     for name, nodes in (("XM10", "lk4 vbp vdd vdd"), ("XM22", "lk5 vbp lk4 vdd"), ("XM23", "lk6 vbp lk5 vdd"),
                         ("XM24", "lk7 vbp lk6 vdd"), ("XM11", "lksource vbp lk7 vdd"))
 ] + [
-    fixed(name, nodes, "sg13_lv_pmos", 2.5, 10.0,
-          "gate-current replica, 4 x 10 um stack with 100 um2 of gate", current=3.6e-9, segments=4)
-    for name, nodes in (("XM12", "lk1 vlk lksource lksource"), ("XM13", "lk2 vlk lk1 lksource"),
-                        ("XM14", "lk3 vlk lk2 lksource"), ("XM15", "vss vlk lk3 lksource"))
+    fixed("XM12", "zbottom lkgate lksource lksource", "sg13_lv_pmos", 1.0, 20.0,
+          "long replica near the pair's current density, drain at the d1 level", current=3.1e-9),
+    fixed("XM13", "lksource lkgate lksource lksource", "sg13_lv_pmos", 2.8, 1.5,
+          "short replica at the pair's length and source voltage, no channel current"),
+    fixed("XM32", "zbottom lkgate zbottom zbottom", "sg13_lv_pmos", 2.5, 0.5,
+          "drain-side replica, gate overlap over a diffusion at the d1 level"),
+    fixed("XM14", "lkgate vss vlk vss", "sg13_lv_nmos", 1.0, 20.0, "sense device, unit of the gate-current sinks"),
 ] + [
-    fixed("XM16", "vlk vlk vss vss", "sg13_hv_nmos", 5.0, 10.0,
-          "replica sink diode, five units against five in each sink, thick oxide for pA", ng=5),
+    fixed(name, nodes, "sg13_lv_pmos", 1.0, 10.0, "replica loop tail, 3 x 10 um stack, 2.3 nA", current=2.3e-9,
+          segments=3)
+    for name, nodes in (("XM27", "lt1 vbp vdd vdd"), ("XM28", "lt2 vbp lt1 vdd"), ("XM29", "lktail vbp lt2 vdd"))
+] + [
+    fixed("XM15", "vlk lkgate lktail lktail", "sg13_lv_pmos", 0.5, 1.0,
+          "loop input on the replica gate, 0.5 um2 so that its own gate current stays near 1 % of the replica's",
+          current=1.15e-9),
+    fixed("XM16", "lkref vcm lktail lktail", "sg13_lv_pmos", 0.5, 1.0, "loop input on vcm, same as XM15",
+          current=1.15e-9),
+    fixed("XM30", "lkref lkref vss vss", "sg13_lv_nmos", 0.5, 80.0, "loop mirror diode, long for 60 mV at ff",
+          current=1.15e-9),
+    fixed("XM31", "vlk lkref vss vss", "sg13_lv_nmos", 0.5, 80.0, "loop mirror output", current=1.15e-9),
+    fixed("XC1", "lkgate vlk", "cap_cmim", 8.0, 8.0, "Miller capacitor of the replica loop, 0.1 pF"),
 ]
 
 PR_ELEMENT = [
     fixed("XM1", "l g m m", "sg13_lv_pmos", 0.3, 1.1,
           "element half, 0.33 um2 of gate on m, loop width 0.3 um"),
     fixed("XM2", "r g m m", "sg13_lv_pmos", 0.3, 1.1, "same as XM1"),
-    by_ic("XM3", "vss m y y", "pmos", 0.7e-9, 0.1, 2.0, 0.3, "follower, one finger of the loop width"),
-    by_ic("XM6", "z z y y", "pmos", 0.21e-9, 0.008, 0.5, 0.3, "upper level-shift diode, loop width"),
-    by_ic("XM7", "g g z z", "pmos", 0.21e-9, 0.008, 0.5, 0.3, "lower level-shift diode, loop width"),
-    by_ic("XM8", "y vsource vdd vdd", "pmos", 0.7e-9, 0.08, 10.0, 2.0,
-          "follower source, long for output resistance across the swing"),
-    fixed("XM9", "g vsink vss vss", "sg13_hv_nmos", 0.65, 10.0, "0.21 nA sink, thick oxide for low leakage"),
+    by_ic("XM3", "vss m y y", "pmos", 0.97e-9, 0.14, 2.0, 0.3, "follower, one finger of the loop width"),
+    by_ic("XM6", "z z y y", "pmos", 0.62e-9, 0.013, 0.6, 0.3, "upper level-shift diode, loop width"),
+    by_ic("XM7", "g g z z", "pmos", 0.62e-9, 0.013, 0.6, 0.3, "lower level-shift diode, loop width"),
+    fixed("XM8", "y vbp vdd vdd", "sg13_lv_pmos", 1.0, 40.0,
+          "follower and diode source, a copy of vbp that is up before vpr", current=1.6e-9),
+    fixed("XM9", "g vpr vss vss", "sg13_lv_nmos", 0.5, 80.0,
+          "0.62 nA sink, long so that leakage at ff stays under half of it", current=0.62e-9),
 ]
 
 PR = [
-    by_ic("XM1", "vsource vsource vdd vdd", "pmos", 0.35e-9, 0.08, 10.0, 1.0,
-          "diode for the element sources, half their width"),
-    fixed("XM2", "vsource vpr vss vss", "sg13_hv_nmos", 1.0, 10.0, "one sink unit feeding the diode"),
-    fixed("XM3", "a vlk vss vss", "sg13_hv_nmos", 5.0, 10.0,
-          "gate-current sink, five units like the replica diode", ng=5),
+    fixed("XM3", "a vss vlk vss", "sg13_lv_nmos", 3.0, 20.0,
+          "gate-current sink, three units of the sense device", ng=3),
     fixed("XM4", "a rst reset vss", "sg13_lv_nmos", 0.36, 0.3, "reset switch, 19 kOhm at ss"),
     fixed("XR1", "reset b vss", "rhigh", 0.5, 340.0, "reset path, 1.0 MOhm"),
 ]

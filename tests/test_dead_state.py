@@ -28,6 +28,8 @@ FORCE = "* outputs held at vdd\nVforcep outp vdd 0\nVforcen outn vdd 0\n"
 def run_deck(bench, folder, force):
     body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include cir/", f".include {ROOT}/cir/").replace(".include benches/", f".include {ROOT}/benches/")
+    # the schematic core keeps the hierarchy that extraction flattens to x1_tail
+    body = body.replace("xdut.xcore.x1_tail", "xdut.xcore.x1.tail")
     if force:
         body = body.replace(".control", FORCE + "\n.control", 1)
     deck = folder / "run.sp"

@@ -44,7 +44,7 @@ def test_nodes_of_a_small_loop(tmp_path):
 def test_project_nodes_hold_the_chains_and_no_core_node():
     nodes = seeds.seeded_nodes()
     assert len(nodes) == len(set(nodes))
-    for node in ("xdut.xp", "xdut.xn", "xdut.xprp.n7", "xdut.xprn.x8.m", "xdut.xbias.lksource", "outp"):
+    for node in ("xdut.xp", "xdut.xn", "xdut.xprp.n11", "xdut.xprn.x12.m", "xdut.xbias.lkgate", "outp"):
         assert node in nodes
     assert not any(node.startswith("xdut.xcore.") for node in nodes)
     assert not any(node.endswith(".dt") for node in nodes)

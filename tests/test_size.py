@@ -168,4 +168,4 @@ def test_cli_prints_spice():
     assert completed.returncode == 0, completed.stderr
     assert "XM1p d1p ip tail tail sg13_lv_pmos" in completed.stdout
     assert len(size.devices_of(completed.stdout.splitlines())) == len(cir_devices())
-    assert completed.stdout.count(" cap_cmim ") == 24
+    assert completed.stdout.count(" cap_cmim ") == 25
