@@ -19,6 +19,14 @@ TOP = "telota_loop"
 SEEDED = ("telota_pr", "telota_bias")
 LOOP_NODES = ("xp", "xn", "vpr", "vlk")
 DECK_NODES = ("outp", "outn")
+# starting values near the settled tt levels, by the node's last name; the rest start at vcm
+# The first transient op starts from these, and at ss it stops on a nan in the first
+# time point when every bias node starts at vcm.
+START = {"vpr": "0.12", "vlk": "0.09", "g": "0.33", "y": "0.69", "z": "0.51",
+         "refbottom": "0.2", "mirrorbottom": "0.2", "zbottom": "0.3", "prtop": "0.34",
+         "lksource": "0.77", "lktail": "0.67", "lkref": "0.14",
+         "pr1": "{vdd}", "pr2": "{vdd}", "pr3": "{vdd}", "pr4": "{vdd}",
+         "lk4": "{vdd}", "lk5": "{vdd}", "lk6": "{vdd}", "lk7": "{vdd}", "lt1": "{vdd}", "lt2": "{vdd}"}
 
 
 def read_subcircuits(folder):
@@ -86,7 +94,7 @@ def parameter(node):
 def netlist_text(nodes):
     lines = ["* written by python3 -m telota.seeds from cir/; do not edit"]
     for node in nodes:
-        lines.append(f".param {parameter(node)} = {{vcm}}")
+        lines.append(f".param {parameter(node)} = {START.get(node.rsplit('.', 1)[-1], '{vcm}')}")
         lines.append(f".nodeset v({node}) = {{{parameter(node)}}}")
     return "\n".join(lines) + "\n"
 

@@ -101,3 +101,19 @@ The loop benches and the noise bench now reach their operating point in two step
 The planted slip returns the nulling device of the Miller capacitor on op to d1n, the other half's first-stage output, instead of d1p. The differential loop then sees the capacitor as positive feedback across the second stage, and pm_dm falls from 120.6 to 9.6 deg at tt, with the reset-mode margin at -8.4 deg (`signoff sim signoff/telota.toml loop_dm --corner tt` on a patched copy with the layout redrawn). In the first sign-off run with the fault, pm_dm read 18.1 deg at ss, but at ff Newton met a singular matrix at a junction of the DDA's rhigh bars, ngspice fell back to its transient op and stopped, and the row got no value there, so the fault did not count as caught. With gmin stepping allowed behind Newton, the ff run lands 2.2 mV of input-node shift from the held state and reads -13.4 deg. The operating point does not move, because the slip touches only a capacitor path. The fault is caught by pm_dm. Before the loop benches took their operating point from Newton, the ringing loop would have left its transient unsettled and the run without a value.
 
 The model bench does not carry this fault into a figure. The faulty core's differential response is no longer of two-pole form (3513 at DC, 103 at 100 kHz, then flat between 32 and 39 from 300 kHz to 1 MHz), so the fit returns a right-half-plane pole, and the fit deck's operating point meets a singular matrix at two rhigh junctions of the DDA before gmin stepping converges. The bench therefore stops with no value (`signoff sim signoff/telota.toml model --corner tt` on a patched copy). A second slip, the Miller capacitors' bottom plates moved from the nulling devices to d1p and d1n, left pm_dm at 69.1 deg and so failed no locked row, although the reset-mode margin fell to -8.4 deg. The missing model figure is listed in signoff/pending.
+
+## Element sink current rising at ff
+
+The first lv element bias ran 0.62 nA through 0.5u/40u sinks. At ff their diode sat at vpr = 36 mV, where a plain lv diode is not saturated, and the element sinks saw 0.42 V of drain against 0.14 V at the diode, so the element sink current rose 26 % from tt to ff. The element's I0 follows that current squared, and the chain alone fell to 15.7 GOhm at ff against 22 GOhm at tt (scratch block bench of telota_bias, one telota_pr and five extracted pair fingers, `ngspice -b` at ff). The diode's drain is now lifted by a PMOS level shift (XM25) and every element sink is 80 um long, which puts vpr at 55 mV at ff. The rise fell to 19 % and the chain reads 18.2 GOhm at ff.
+
+## Replica loop mirror at ff
+
+The first loop amplifier had a 1u/10u NMOS mirror. At ff its diode sat at 16 mV with 0.64 nA, so the mirror did not copy and the loop held the replica gate 35 mV under vcm (same scratch bench, ff). The mirror is now 0.5u/80u, whose diode sits at 79 mV at ff, and the gate stays within 9 mV of vcm at every corner.
+
+## Replica ratio across corners
+
+A replica of a long device (1.2u/20u) and a short gate over its own source (2u/1.5u) sank the right current at tt and ss but 15 % too much at ff, where the pair's own gate-drain overlap current runs backwards and cuts the pair's gate current. The closed bench gave -10.8, -3.8 and -46.5 mV of input-node shift at tt, ss and ff (`signoff sim signoff/telota.toml closed --corner ff`). A third part was added, a gate over a diffusion at zbottom (XM32, the d1 level), which carries the same backward overlap current, and the three widths were fitted at the three corners. The shift is now -1.3, -1.0 and -8.8 mV.
+
+## Slow replica loop after power-up
+
+With a 0.34 pF Miller capacitor the loop started with vlk high and brought it down at the replica's gate current over the capacitor, about 150 ms at ss (scratch transient from power-up at ss). The capacitor is now 0.1 pF, and vlk settles in 25 ms at ss and 5 ms at ff, with no overshoot.
