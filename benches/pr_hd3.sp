@@ -24,8 +24,8 @@ XCf drive a cap_cmim w=11.49u l=11.49u
 
 * input device, biased like the input pair with its gate on vcm
 * Its gate current is copied into a by iinput after the first operating point,
-* so the swing on a does not modulate it. The device is then switched off, because
-* its pA gate current beside a 1 uA channel stalls the transient's time step.
+* so the swing on a does not modulate it. The device is switched off before the
+* transient because its pA gate current beside a 1 uA channel stalls the time step.
 XMin indrain ingate insource insource sg13_lv_pmos w=45u l=1.5u ng=5
 vingate ingate 0 {vcm}
 iinsource 0 insource 1.6u
@@ -38,30 +38,18 @@ vrst rst 0 dc 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
 * impedance probe at a, ac only
 iprobe 0 a dc 0 ac 1
 
-* start for the first operating point, which gmin and source stepping miss at ss otherwise
-.nodeset v(a)={vcm} v(xbias.lkgate)={vcm} v(vlk)=0.08 v(vpr)=0.12 v(xbias.prtop)=0.35
-+ v(xbias.lksource)=0.8 v(xbias.lktail)=0.65 v(xbias.lkref)=0.15
-
 .control
 set num_threads=1
 
-* input gate current at the default tolerance; the device's terminals are all driven,
-* so its gate current holds even where the rest of the deck is not yet settled
+* input gate current at the default tolerance, which converges at every corner
 option reltol=1e-3
 op
 let ig_input = i(vingate)
 set ig_input = $&ig_input
-alter iinput dc = $ig_input
-alter iinsource dc = 0
-alter vingate dc = 0
-alter vindrain dc = 0
 
 * released operating point with it
-* Newton alone leaves the replica loop's gate node up to 0.14 mV off, which the loop
-* amplifier turns into pA at vlk, so every operating point from here on is the end of
-* a 100 ms transient.
 option reltol=3e-4
-optran 0 0 0 10u 100m 0
+alter iinput dc = $ig_input
 op
 let supply = v(vdd)
 let shift_mv = 1000*(v(a)-v(b))
@@ -83,8 +71,9 @@ let r_switch_off_gohm = 1e-9/@n.xpr.xm4.nsg13_lv_nmos[gds]
 * or as a replica gate away from vcm
 let vpr_error = abs((@n.xbias.xm9.nsg13_lv_nmos[ids] + @n.xbias.xm25.nsg13_lv_pmos[ids])/@n.xbias.xm8.nsg13_lv_pmos[ids] - 1)
 let gate_error_mv = 1000*abs(v(xbias.lkgate) - v(vcm))
+let input_error = abs(i(vingate)/$ig_input - 1)
 let settled = 0
-if vpr_error < 0.01 & gate_error_mv < 20
+if vpr_error < 0.01 & gate_error_mv < 20 & input_error < 0.01
   let settled = 1
 end
 if settled < 1
@@ -121,6 +110,10 @@ echo "f_low_hz = $&f_low_hz"
 
 * switch closed
 alter vrst dc = $supply
+* the input device is switched off for the transient, its current is in iinput
+alter iinsource dc = 0
+alter vingate dc = 0
+alter vindrain dc = 0
 op
 let r_switch_on_kohm = 1e-3/@n.xpr.xm4.nsg13_lv_nmos[gds]
 echo "r_switch_on_kohm = $&r_switch_on_kohm"
