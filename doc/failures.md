@@ -117,3 +117,11 @@ A replica of a long device (1.2u/20u) and a short gate over its own source (2u/1
 ## Slow replica loop after power-up
 
 With a 0.34 pF Miller capacitor the loop started with vlk high and brought it down at the replica's gate current over the capacitor, about 150 ms at ss (scratch transient from power-up at ss). The capacitor is now 0.1 pF, and vlk settles in 25 ms at ss and 5 ms at ff, with no overshoot.
+
+## Transient operating point in the pr bench
+
+A version of the pr bench that took its released operating point from a 100 ms `optran` ran that transient with rst at its pwl level, which is the supply, so the reset switch stayed on. At ff it read 0.75 MOhm of chain resistance and 5.7 kOhm of switch resistance with rst nominally low (`signoff sim signoff/telota.toml pr --corner ff`), and at tt the settle check refused the state. The bench is back to one Newton operating point with rst at its dc level of 0 V, which gives 19.8 GOhm at tt and 13.3 GOhm at ff.
+
+## Replica loop latched with vlk at its rail
+
+The mismatch bench starts from an operating point with the supply already up, in which vlk starts at 0.39 V (tt) or 0.15 V (ss) and the replica gate a few mV under the loop's balance point. The loop then drives vlk slowly to its upper rail (0.66 V at tt, 0.74 V at ss), the replica gate falls to 0.40 V (tt) or 0.24 V (ss), and the state holds for the rest of the 600 ms record, with the input nodes 102 mV (tt) and 160 mV (ss) below the outputs (scratch copies of the decks of `signoff sim signoff/telota.toml mismatch --corner tt --samples 0`, with the bias nodes recorded). Every one of the 30 samples at tt ended there. From a 10 us supply ramp with reset rising alongside, the same decks settle with vlk at 88.7 mV and the shift within 13 mV at tt. Which current holds the replica gate down while the sense device is off was not found, so no circuit fix was made. The latch stays open for this candidate (doc/attempts/input_node_replica.md).
