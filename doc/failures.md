@@ -124,4 +124,4 @@ A version of the pr bench that took its released operating point from a 100 ms `
 
 ## Replica loop latched with vlk at its rail
 
-The mismatch bench starts from an operating point with the supply already up, in which vlk starts at 0.39 V (tt) or 0.15 V (ss) and the replica gate a few mV under the loop's balance point. The loop then drives vlk slowly to its upper rail (0.66 V at tt, 0.74 V at ss), the replica gate falls to 0.40 V (tt) or 0.24 V (ss), and the state holds for the rest of the 600 ms record, with the input nodes 102 mV (tt) and 160 mV (ss) below the outputs (scratch copies of the decks of `signoff sim signoff/telota.toml mismatch --corner tt --samples 0`, with the bias nodes recorded). Every one of the 30 samples at tt ended there. From a 10 us supply ramp with reset rising alongside, the same decks settle with vlk at 88.7 mV and the shift within 13 mV at tt. Which current holds the replica gate down while the sense device is off was not found, so no circuit fix was made. The latch stays open for this candidate (doc/attempts/input_node_replica.md).
+The mismatch bench starts from an operating point with the supply already up, in which vlk starts at 0.39 V (tt) or 0.15 V (ss) and the replica gate a few mV under the loop's balance point. The loop then drives vlk slowly to its upper rail (0.66 V at tt, 0.74 V at ss), the replica gate falls to 0.40 V (tt) or 0.24 V (ss), and the state holds for the rest of the 600 ms record, with the input nodes 102 mV (tt) and 160 mV (ss) below the outputs (scratch copies of the decks of `signoff sim signoff/telota.toml mismatch --corner tt --samples 0`, with the bias nodes recorded). Every one of the 30 samples at tt ended there. From a 10 us supply ramp with reset rising alongside, the same decks settle with vlk at 88.7 mV and the shift within 13 mV at tt. Which current holds the replica gate down while the sense device is off was not found. The gate, junction and GIDL currents that the models report at the end of the latched run do not balance at the replica gate (about 2.5 pA in, 0.1 pA out through the sense device's gate-drain overlap, nothing through its channel), so no circuit fix was made. The latch stays open for this candidate (doc/attempts/input_node_replica.md).
