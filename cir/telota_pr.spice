@@ -9,9 +9,9 @@ XM1 l g m m sg13_lv_pmos w=0.3u l=2.2u  ; IC 6e-3, element half, 0.66 um2 of gat
 XM2 r g m m sg13_lv_pmos w=0.3u l=2.2u  ; IC 6e-3, element half, mirror of XM1
 
 * follower up from m, two diodes down to the gate
-XM3 vss m y y sg13_lv_pmos w=0.3u l=1.8u  ; IC 0.12, 1 nA follower, 0.54 um2 of gate on m
-XM6 z z y y sg13_lv_pmos w=1.2u l=1.3u ng=4  ; IC 0.022, 1 nA, upper level-shift diode, four loop fingers
-XM7 g g z z sg13_lv_pmos w=1.2u l=1.3u ng=4  ; IC 0.022, 1 nA, lower level-shift diode, own well at z
+XM3 vss m y y sg13_lv_pmos w=0.6u l=3.6u ng=2  ; IC 0.12, 1 nA follower, two loop fingers, 2.2 um2 of gate on m, large against the spread of I0
+XM6 z z y y sg13_lv_pmos w=2.4u l=2.7u ng=8  ; IC 0.023, 1 nA, upper level-shift diode, eight loop fingers against the spread of I0, long enough to hold R at ff
+XM7 g g z z sg13_lv_pmos w=2.4u l=2.7u ng=8  ; IC 0.023, 1 nA, lower level-shift diode, own well at z, sized as XM6
 
 * bias of the follower and the diodes
 * The sink is a 0.3u/80u stack at 1 nA because an lv nmos of that size leaks 0.13 nA

@@ -169,3 +169,11 @@ With the element sources of each chain fed from a diode of its own in telota_pr 
 ## Differential wander in the settled mismatch samples
 
 With the chains carrying the whole gate current, sample 25 of the 30 tt samples failed the 0.1 mV drift check of the mismatch bench at 0.117 mV over the last 50 ms, and six others read 0.06 to 0.10 mV (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). Runs of samples 20 and 25 to 900 and 1200 ms showed no trend. The difference of the outputs wanders by 0.1 to 0.2 mV peak to peak around its settled value, while xp - xn and the output common mode hold to 0.1 and 0.4 uV. The chain currents wander by about 6 fA with it (correlation 0.997), which is the gate current of the pair computed to about 1e-3 in the transient, times the chain's 14.7 GOhm. A chain fed by an ideal source holds its input node to 0.2 uV, and fed by the pair device it wanders by 10 uV, with reltol 1e-4, 2e-5 or 2e-6 alike. Tighter tolerances did not remove it in the amplifier (reltol 2e-5 and 5e-6, chgtol 1e-20, abstol 1e-14, gear), and abstol 1e-15 stopped the transient at 22 us with "timestep too small". The bench is left as it was, so the drift check still refuses a sample whose jitter exceeds 0.1 mV.
+
+## Longer level-shift diodes raised the chain's resistance
+
+Attempt 1 on the output offset drew the level-shift diodes XM6 and XM7 with four times the gate area at the same aspect ratio (2.4u/2.6u ng=8 for 1.2u/1.3u ng=4). The worst of the 30 tt mismatch samples rose from 12.94 to 17.06 mV, and four samples were refused by the drift check (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). The longer diodes need less source-gate voltage at the same current, so I0 fell by 22 % and the chain's drop rose from 86.5 to 107.0 mV, while the chain's relative spread fell only from 5.5 to 5.1 % (scratch chain deck). The diodes are now sized together with their length, which a nominal chain deck sets so that R at ff stays at the first cut's (doc/attempts/offset.md).
+
+## Longer element sinks and the vpr check
+
+Attempt 3 on the output offset doubled the length of every element sink and of the vpr diode (0.3u/80u a half). The pr bench then refused its operating point at ff, because the vpr diode carried 3.169 nA of its 3.353 nA feed, 5.5 % less, against the 5 % allowed (`signoff sim signoff/telota.toml pr --corner ff`, and the deck rerun by hand to print the check). The gates of the 21 sink stacks and of the diode take the difference, which rose from 1.4 % to 5.5 % with twice the gate area at a higher gate voltage. The sinks stay at 0.3u/40u a half.
