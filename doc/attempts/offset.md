@@ -9,13 +9,13 @@ where xp - xn is the OTA's own input offset. The drop difference splits into the
 | Term | Taken as |
 |---|---|
 | drop difference | shift_p_mv - shift_n_mv |
-| current part | (i_chain_p_pa - i_chain_n_pa) R, with R the nominal run's drop over its current (13.72 GOhm on the adopted circuit) |
+| current part | (i_chain_p_pa - i_chain_n_pa) R, with R the nominal run's drop over its current (13.72 GOhm on the first cut) |
 | resistance part | drop difference less the current part |
 | OTA part | diff_end - drop difference, which is -(xp - xn) |
 
 vos_mv is the magnitude of diff_end. Every figure on this page comes from `signoff sim signoff/telota.toml mismatch --corner tt -j 2` on the named circuit, with the extracted core and the schematic pseudo-resistors and bias, unless another command is named.
 
-## Breakdown on the adopted circuit
+## Breakdown on the first cut
 
 On commit 213b0e2 the worst sample reads 12.94 mV (sample 19), with a mean of 6.24 mV and a sigma of 3.70 mV over the 29 accepted samples. Sample 16 is refused by the bench's drift check (0.156 mV over the last 50 ms against 0.1 mV), so signoff gives the rows offset and cm_error no value. Its printed figures are kept in the table, marked, and left out of every statistic.
 
@@ -99,23 +99,23 @@ Each cell gives tt / ss / ff, and a dash marks a corner not run. The first cut's
 
 | Figure | First cut | Attempt 2 | Attempt 3 | Command |
 |---|---|---|---|---|
-| closed.f_low_hz | - / - / 68.0 | - / 41.5 / 65.3 | 50.9 / 44.7 / 64.0 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
-| closed.f_high_hz | - / - / 67216 | - / 70595 / 67036 | 69205 / 70679 / 67007 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
-| closed.shift_mv | - / - / 92.7 | - / 52.7 / 88.0 | 87.4 / 49.3 / 88.8 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
-| closed.tail_vds_mv | - / - / 531.2 | - / 180.9 / 535.7 | 333.4 / 184.5 / 534.8 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
+| closed.f_low_hz | - / - / 68.0 | 48.0 / 41.5 / 65.3 | 50.9 / 44.7 / 64.0 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
+| closed.f_high_hz | - / - / 67216 | 69090 / 70595 / 67036 | 69205 / 70679 / 67007 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
+| closed.shift_mv | - / - / 92.7 | 91.6 / 52.7 / 88.0 | 87.4 / 49.3 / 88.8 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
+| closed.tail_vds_mv | - / - / 531.2 | 329.2 / 180.9 / 535.7 | 333.4 / 184.5 / 534.8 | `signoff sim signoff/telota.toml closed --corner tt` (ss, ff) |
 | noise.vn_10k_nv | - / 69.55 / 93.70 | 78.10 / 70.43 / 95.70 | 78.19 / 70.50 / 96.00 | `signoff sim signoff/telota.toml noise --corner tt` (ss, ff) |
 | noise.vn_pr_nv (pseudo-resistor share) | - / 17.45 / 28.17 | 25.95 / 20.53 / 34.49 | 26.36 / 20.83 / 35.25 | `signoff sim signoff/telota.toml noise --corner tt` (ss, ff) |
 | noise.onoise_excess_db | - / 3.20 / 1.38 | 2.51 / 3.27 / 1.37 | 2.50 / 3.23 / 1.37 | `signoff sim signoff/telota.toml noise --corner tt` (ss, ff) |
 | pr.r_pr_gohm | 14.69 / 15.00 / 12.59 | 15.86 / 16.94 / 12.41 | 14.96 / 15.74 / refused | `signoff sim signoff/telota.toml pr --corner tt` (ss, ff) |
 | pr.f_low_hz | 54.2 / 53.1 / 63.2 | 50.2 / 47.0 / 64.1 | 53.2 / 50.5 / refused | `signoff sim signoff/telota.toml pr --corner tt` (ss, ff) |
-| pr.hd3_out_db | -74.9 / -74.1 / -79.5 | -75.77 / - / -79.19 | -75.22 / -74.21 / refused | `signoff sim signoff/telota.toml pr --corner tt` (ss, ff) |
+| pr.hd3_out_db | -74.9 / -74.1 / -79.5 | -75.77 / -76.30 / -79.19 | -75.22 / -74.21 / refused | `signoff sim signoff/telota.toml pr --corner tt` (ss, ff) |
 | pr.idd_two_pr_na | 40.0 / 38.4 / 44.9 | 40.0 / 38.4 / 45.0 | 38.7 / 37.6 / refused | `signoff sim signoff/telota.toml pr --corner tt` (ss, ff) |
 
-Attempt 2 costs 2.0 nV/rtHz of noise at ff, where the pseudo-resistors' share rises from 28.2 to 34.5 nV/rtHz through the follower's larger gate area on m, and leaves 4.3 nV/rtHz of margin. The longer sinks of attempt 3 add 0.3 nV/rtHz more. The output noise excess at ss is over its 3 dB limit on the first cut as well (3.20 dB), so it is not caused by these attempts, and it stays open.
+Attempt 2 moves f_low at ff from 68.0 to 65.3 Hz, under the 75 Hz target, keeps R between 12.41 and 16.94 GOhm over the corners and leaves the stage-1 tail 180.9 mV at ss. It costs 2.0 nV/rtHz of noise at ff, where the pseudo-resistors' share rises from 28.2 to 34.5 nV/rtHz through the follower's larger gate area on m, and leaves 4.3 nV/rtHz of margin. The longer sinks of attempt 3 add 0.3 nV/rtHz more. The output noise excess at ss is over its 3 dB limit on the first cut as well (3.20 dB), so it is not caused by these attempts, and it stays open.
 
 ## Result
 
-The 10 mV stretch row is not reached. The lowest worst sample is 11.91 mV (attempt 3), but attempt 3 fails the binding row pr_hd3, so it is not kept. Attempt 2 keeps every binding row that was run and gives 12.24 mV worst, 4.78 mV mean and 3.37 mV sigma against 12.94, 6.24 and 3.70 mV on the first cut. Its sizes are kept in cir/telota_pr.spice (XM3 0.6u/3.6u ng=2, XM6 and XM7 2.4u/2.7u ng=8), and telota/size.py follows them.
+The 10 mV stretch row is not reached. The lowest worst sample is 11.91 mV (attempt 3), but attempt 3 fails the binding row pr_hd3, so it is not kept. Attempt 2 keeps every binding row that was run and gives 12.24 mV worst, 4.78 mV mean and 3.37 mV sigma against 12.94, 6.24 and 3.70 mV on the first cut. Its sizes are kept in cir/telota_pr.spice (XM3 0.6u/3.6u ng=2, XM6 and XM7 2.4u/2.7u ng=8) in the commit that carries this record, and telota/size.py follows them.
 
 The element halves XM1 and XM2 gave 2.2 % of the chain's resistance spread in the chain deck, as much as any other group, and no attempt enlarged them, because their gate area on m carries the shifter's noise into the chain. Two ways remain that were not run in the amplifier. Fourteen elements at the same R (diodes 2.4u/3.3u ng=8 on the sizes of attempt 3 gave 87 mV of nominal drop at tt and 12.3 GOhm at ff in the chain deck) would cut the relative spread by a factor of 0.85, for 16 nA more supply current and more pseudo-resistor noise at ff, where 4.3 nV/rtHz of margin is left. Element halves of four times the area need the noise margin that the follower now takes.
 
