@@ -14,7 +14,7 @@ XCcp zp op cap_cmim w=63.2u l=63.2u ; 6.0 pF, with Rz sets the closed-loop shelf
 XCcn zn on cap_cmim w=63.2u l=63.2u ; same as XCcp
 
 * nulling resistor between cc and d1, where the node is quiet
-XMzp zp vrz d1p vss sg13_lv_nmos w=1.3u l=2u ; triode, about 165 kOhm (1.6 / gm5) from the vrz replica stack
-XMzn zn vrz d1n vss sg13_lv_nmos w=1.3u l=2u ; same as XMzp
+XMzp zp vrz d1p vss sg13_lv_nmos w=1u l=2u ; triode, about 215 kOhm (2.1 / gm5) from the vrz replica stack
+XMzn zn vrz d1n vss sg13_lv_nmos w=1u l=2u ; same as XMzp
 
 .ends telota_stage2
