@@ -2,17 +2,17 @@
 .subckt telota_stage1 ip in d1p d1n cmc vcm vbp vdd vss
 
 * tail
-XM0 tail vbp vdd vdd sg13_lv_pmos w=224u l=4u ng=28 ; 2.8 uA, 28 vbp units, IC 1.1, moderate inversion for 0.1 V headroom at ss
+XM0 tail vbp vdd vdd sg13_lv_pmos w=256u l=4u ng=32 ; 3.2 uA, 32 vbp units, IC 1.1, moderate inversion for 0.1 V headroom at ss
 
 * input pair
 * More current than the plan's 1 uA lowers the thermal and load noise; the gate-current
-* shot noise grows with it, so the pair stops at 1.4 uA, where noise at ff keeps its margin.
-XM1p d1p ip tail tail sg13_lv_pmos w=45u l=1.5u ng=5 ; 1.4 uA, IC 1.0, gm 38 uS, 68 um2, short and wide for less gate current per um2
+* shot noise grows with it, so the pair stops at 1.6 uA.
+XM1p d1p ip tail tail sg13_lv_pmos w=45u l=1.5u ng=5 ; 1.6 uA, IC 1.2, gm 43 uS, 68 um2, short and wide for less gate current per um2
 XM1n d1n in tail tail sg13_lv_pmos w=45u l=1.5u ng=5 ; same as XM1p
 
 * loads, wholly on cmc so that high outputs switch them off
-XM3p d1p cmc vss vss sg13_lv_nmos w=7u l=8u ng=7 ; 1.4 uA, IC 8, seven fingers of the cmc diode unit, low W/L for a higher early voltage
-XM3n d1n cmc vss vss sg13_lv_nmos w=7u l=8u ng=7 ; same as XM3p
+XM3p d1p cmc vss vss sg13_lv_nmos w=8u l=8u ng=8 ; 1.6 uA, IC 8, eight fingers of the cmc diode unit, low W/L for a higher early voltage
+XM3n d1n cmc vss vss sg13_lv_nmos w=8u l=8u ng=8 ; same as XM3p
 
 * tail bypass on vcm
 * With the outputs and so the pair's gates high, the pair is off and the tail current

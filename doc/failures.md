@@ -169,3 +169,15 @@ With the element sources of each chain fed from a diode of its own in telota_pr 
 ## Differential wander in the settled mismatch samples
 
 With the chains carrying the whole gate current, sample 25 of the 30 tt samples failed the 0.1 mV drift check of the mismatch bench at 0.117 mV over the last 50 ms, and six others read 0.06 to 0.10 mV (`signoff sim signoff/telota.toml mismatch --corner tt -j 2`). Runs of samples 20 and 25 to 900 and 1200 ms showed no trend. The difference of the outputs wanders by 0.1 to 0.2 mV peak to peak around its settled value, while xp - xn and the output common mode hold to 0.1 and 0.4 uV. The chain currents wander by about 6 fA with it (correlation 0.997), which is the gate current of the pair computed to about 1e-3 in the transient, times the chain's 14.7 GOhm. A chain fed by an ideal source holds its input node to 0.2 uV, and fed by the pair device it wanders by 10 uV, with reltol 1e-4, 2e-5 or 2e-6 alike. Tighter tolerances did not remove it in the amplifier (reltol 2e-5 and 5e-6, chgtol 1e-20, abstol 1e-14, gear), and abstol 1e-15 stopped the transient at 22 us with "timestep too small". The bench is left as it was, so the drift check still refuses a sample whose jitter exceeds 0.1 mV.
+
+## Stage 2 edited on one side only
+
+The first runs of the supply attempts changed XM5p and XM6p but left XM5n and XM6n at their old sizes. The layout generator gives every member of a finger group the smaller member's count of side fingers, so the extracted M5n came out with two fingers against three for M5p and four in the schematic. The outputs sat 4.5 mV apart at tt, and with the stage-1 loads changed the same way the output common mode fell to 0.415 to 0.428 V (`signoff sim signoff/telota.toml thd --corner tt`). Both halves are now edited together, and every run of those attempts was repeated. `signoff run signoff/telota_core.toml --only lvs` catches such a slip before any bench does.
+
+## Reset-mode margin with stage 2 at 0.6 uA
+
+Lowering stage 2 from 0.8 to 0.6 uA a side with the 1.3 um nulling devices kept took pm_reset at tt from 59.6 to 44.4 deg and pm_dm from 100.9 to 95.1 deg (`signoff sim signoff/telota.toml loop_dm --corner tt`). gm5 falls by a quarter, so the output pole moves down while Rz gm5 falls from 2.1 to 1.6 and the nulling zero moves up, away from the pole it should cancel. Lowering the pair to 1.4 uA as well left pm_reset at 43.7 deg. The nulling device was narrowed to 1 um, which holds Rz gm5 near 2.1 at the new current, and gave 62.7 deg of pm_reset and 102.5 deg of pm_dm at tt (supply attempt 3, doc/attempts/supply.md).
+
+## Newton fails on the held state in two supply attempts
+
+With stage 2 at 0.6 uA a side, the noise and closed decks at tt stopped before their analyses. After the 500 ms held settle, Newton from the seeds, dynamic and true gmin stepping all failed, and the transient fallback stopped with "timestep too small" (`signoff sim signoff/telota.toml noise closed --corner tt`). loop_dm and loop_cm, which take the same held path but break the outputs with the probe, converged on the same circuits, and so did the noise and closed decks of supply attempt 3, which differs from attempt 2 only in the nulling devices' width. The cause was not found in the time given, so those rows carry no value for attempts 1 and 2.

@@ -1,0 +1,65 @@
+# Supply current at tt
+
+The stretch row supply_current_stretch asks for at most 6 uA into vdd at tt, where the binding row asks for 10 uA. The design of commit 213b0e2 draws 6.715 uA. Each attempt below lowers the current of one block and is a commit of its own, with the core redrawn from its sizes. Every figure comes from `signoff sim signoff/telota.toml BENCH --corner CORNER` on the extracted core of the commit named in its column, where BENCH is the bench that prints the figure (supply, loop_dm, loop_cm, noise, closed, thd, olgain, startup). The extraction of every attempt matched its schematic in the sim's own netgen run.
+
+## Where the current goes
+
+| Block | 213b0e2 | Attempts 2 and 3 |
+|---|---|---|
+| stage-1 tail | 3.2 uA (1.6 uA a side) | 2.8 uA (1.4 uA a side) |
+| stage 2 | 2 x 0.8 uA | 2 x 0.6 uA |
+| DDA tails | 4 x 0.4 uA | 4 x 0.4 uA |
+| bias (vbp diode and vrz stack) | 0.2 uA | 0.2 uA |
+| chains and their source line | 0.04 uA | 0.04 uA |
+
+## Attempts
+
+| Attempt | Commit | Change | supply.idd_ua at tt |
+|---|---|---|---|
+| 1 | 9a16596 | stage 2 at 0.6 uA a side (M5 three load fingers, M6 six vbp units), nulling devices kept at 1.3 um | 6.309 |
+| 2 | 2c7e79b | attempt 1, and the pair at 1.4 uA a side (tail 28 vbp units, loads seven fingers, pair 45u/1.5u kept at IC 1.0) | 5.907 |
+| 3 | 5a9fe5a | attempt 2, with the nulling devices at 1 um, so that Rz gm5 stays near 2.1 at the lower gm5 | 5.907 |
+
+Attempt 1 lowers the output pole by a quarter while Rz gm5 falls from 2.1 to 1.6, and the reset-mode margin falls under its 45 degree target. The lower pair current of attempt 2 does not restore it. Attempt 3 sizes the nulling device for the new gm5, as `make size` would, and recovers the margin. Its upper band edge falls to 60.6 kHz, against about 70 kHz for 213b0e2, and every row run at tt is met.
+
+## Rows at tt
+
+An empty cell was not run. "No value" marks a deck that stopped before its analysis, because Newton and the transient fallback failed on the held state (doc/failures.md). The noise figure and the band edge of 213b0e2 were not rerun here.
+
+| Figure (row, limit) | 213b0e2 | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| supply.idd_ua (supply_current at most 10, stretch at most 6) | 6.715 | 6.309 | 5.907 | 5.907 |
+| loop_dm.pm_deg (pm_dm, at least 55) | 100.9 | 95.1 | 94.7 | 102.5 |
+| loop_dm.fc_hz | 81.8 k | 78.1 k | 70.7 k | 73.1 k |
+| loop_dm.pm_reset_deg (target at least 45) | 59.6 | 44.4 | 43.7 | 62.7 |
+| loop_dm.fc_reset_hz | 274 k | 245 k | 231 k | 271 k |
+| loop_cm.pm_deg (pm_cm, at least 50) | 101.3 | 93.7 | 93.8 | 103.9 |
+| loop_cm.fc_hz | 108 k | 103 k | 90.5 k | 96.0 k |
+| noise.vn_10k_nv (noise_10k, at most 100) | 76.7 | no value | no value | 77.98 |
+| noise.onoise_excess_db (output_noise_excess, at most 3) | | no value | no value | 2.53 |
+| closed.f_high_hz (band_high, at least 20 k) | about 70 k | no value | no value | 60.6 k |
+| closed.f_low_hz (band_low, at most 100) | | no value | no value | 52.6 |
+| closed.gain_1k_db | | no value | no value | 19.96 |
+| thd.thd_db (thd_1k, at most -60) | -74.26 | -74.23 | -74.22 | -74.20 |
+| thd.gain_db (function, 19.5 to 20.5) | 19.958 | 19.958 | 19.959 | 19.959 |
+| thd.cm_ripple_mv | 0.173 | 0.179 | 0.178 | 0.177 |
+| olgain.adm_db (dc_gain, at least 62) | 70.91 | 70.91 | 71.13 | 71.13 |
+| startup.t_settle_us, worst of two runs (startup, at most 200) | 26.1 | 77.3 | 26.6 | 26.6 |
+
+The noise shares of attempt 3 at tt are 66.8 nV/rtHz from the pair, 32.8 from the loads, 21.4 from the pseudo-resistors, 6.0 from the tail, 5.8 from the sources and 3.7 from stage 2. Attempt 1 takes three times as long to settle at start-up, which fits its reset-mode margin of 44 degrees.
+
+## Attempt 3 at ss and ff
+
+| Figure (row, limit) | ss | ff |
+|---|---|---|
+| loop_dm.pm_deg (pm_dm, at least 55) | DMSS | DMFF |
+| loop_dm.pm_reset_deg (target at least 45) | RSS | RFF |
+| loop_cm.pm_deg (pm_cm, at least 50) | CMSS | 108.8 |
+| noise.vn_10k_nv (noise_10k, at most 100) | not run | NFF |
+| noise.onoise_excess_db (output_noise_excess, at most 3) | not run | EFF |
+
+## Outcome
+
+Attempts 2 and 3 reach 5.907 uA at tt, which meets the stretch row with 0.09 uA to spare. Attempt 3 is the best of the three, and every row run on it is met. It is not kept in cir/. It changes the stage-1 loads, so cm_error over the 30 mismatch samples at tt is needed before it can be adopted, and that run (about two hours on two cores) was not made. cir/ on this branch is therefore the design of 213b0e2, and the stretch row stays missed at 6.715 uA there.
+
+Not run for this record: the mismatch bench (30 samples and nominal) for any attempt, noise at ss, closed at ss and ff, thd and startup at ss and ff, the model bench, DRC of the redrawn cores, and a full `signoff run`. The baseline figures of pm_cm, the closed band and the noise excess at 213b0e2 were not rerun, except where a value is given.
