@@ -172,7 +172,7 @@ With the chains carrying the whole gate current, sample 25 of the 30 tt samples 
 
 ## Stage 2 edited on one side only
 
-The first runs of the supply attempts changed XM5p and XM6p but left XM5n and XM6n at their old sizes. The layout generator gives every member of a finger group the smaller member's count of side fingers, so the extracted M5n came out with two fingers against three for M5p and four in the schematic. The outputs sat 4.5 mV apart at tt, and with the stage-1 loads changed the same way the output common mode fell to 0.415 to 0.428 V (`signoff sim signoff/telota.toml thd --corner tt`). Both halves are now edited together, and every run of those attempts was repeated. `signoff run signoff/telota_core.toml --only lvs` catches such a slip before any bench does.
+The first runs of the supply attempts changed XM5p and XM6p but left XM5n and XM6n at their old sizes. The layout generator gives every member of a finger group the smaller member's count of side fingers, so the extracted M5n came out with two fingers against three for M5p and four in the schematic. The outputs sat 4.5 mV apart at tt, and with the stage-1 loads changed the same way the two outputs averaged 0.428 and 0.415 V (`signoff sim signoff/telota.toml thd --corner tt`). Both halves are now edited together, and every run of those attempts was repeated. `signoff run signoff/telota_core.toml --only lvs` catches such a slip before any bench does.
 
 ## Reset-mode margin with stage 2 at 0.6 uA
 
@@ -180,4 +180,4 @@ Lowering stage 2 from 0.8 to 0.6 uA a side with the 1.3 um nulling devices kept 
 
 ## Newton fails on the held state in two supply attempts
 
-With stage 2 at 0.6 uA a side, the noise and closed decks at tt stopped before their analyses. After the 500 ms held settle, Newton from the seeds, dynamic and true gmin stepping all failed, and the transient fallback stopped with "timestep too small" (`signoff sim signoff/telota.toml noise closed --corner tt`). loop_dm and loop_cm, which take the same held path but break the outputs with the probe, converged on the same circuits, and so did the noise and closed decks of supply attempt 3, which differs from attempt 2 only in the nulling devices' width. The cause was not found in the time given, so those rows carry no value for attempts 1 and 2.
+In supply attempts 1 and 2 (stage 2 at 0.6 uA a side with the 1.3 um nulling devices), the noise and closed decks at tt stopped before their analyses. After the 500 ms held settle, Newton from the seeds, dynamic and true gmin stepping all failed, and the transient fallback stopped with "timestep too small" (`signoff sim signoff/telota.toml noise closed --corner tt`). loop_dm and loop_cm, which take the same held path but break the outputs with the probe, converged on the same circuits, and so did the noise and closed decks of supply attempt 3, which differs from attempt 2 only in the nulling devices' width. The cause was not found in the time given, so those rows carry no value for attempts 1 and 2.

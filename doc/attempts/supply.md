@@ -52,14 +52,18 @@ The noise shares of attempt 3 at tt are 66.8 nV/rtHz from the pair, 32.8 from th
 
 | Figure (row, limit) | ss | ff |
 |---|---|---|
-| loop_dm.pm_deg (pm_dm, at least 55) | DMSS | DMFF |
-| loop_dm.pm_reset_deg (target at least 45) | RSS | RFF |
-| loop_cm.pm_deg (pm_cm, at least 50) | CMSS | 108.8 |
-| noise.vn_10k_nv (noise_10k, at most 100) | not run | NFF |
-| noise.onoise_excess_db (output_noise_excess, at most 3) | not run | EFF |
+| loop_dm.pm_deg (pm_dm, at least 55) | 101.3 | 102.9 |
+| loop_dm.pm_reset_deg (target at least 45) | 59.2 | 63.2 |
+| loop_cm.pm_deg (pm_cm, at least 50) | 99.8 | 108.8 |
+| noise.vn_10k_nv (noise_10k, at most 100) | not run | 94.75 |
+| noise.onoise_excess_db (output_noise_excess, at most 3) | not run | 1.37 |
+
+At ff the noise shares are 82.3 nV/rtHz from the pair, 36.3 from the loads and 28.1 from the pseudo-resistors, so the lower pair current costs about 1 nV/rtHz of the 5.3 left under the limit (about 94 for 213b0e2, not rerun).
 
 ## Outcome
 
 Attempts 2 and 3 reach 5.907 uA at tt, which meets the stretch row with 0.09 uA to spare. Attempt 3 is the best of the three, and every row run on it is met. It is not kept in cir/. It changes the stage-1 loads, so cm_error over the 30 mismatch samples at tt is needed before it can be adopted, and that run (about two hours on two cores) was not made. cir/ on this branch is therefore the design of 213b0e2, and the stretch row stays missed at 6.715 uA there.
 
-Not run for this record: the mismatch bench (30 samples and nominal) for any attempt, noise at ss, closed at ss and ff, thd and startup at ss and ff, the model bench, DRC of the redrawn cores, and a full `signoff run`. The baseline figures of pm_cm, the closed band and the noise excess at 213b0e2 were not rerun, except where a value is given.
+The redrawn core of attempt 3 passes DRC and LVS and covers 31,795 um2 against 30,227 um2 (`signoff run signoff/telota_core.toml --only drc,lvs` on 5a9fe5a).
+
+Not run for this record: the mismatch bench over 30 samples for any attempt, closed at ss and ff, thd and startup at ss and ff, the model bench, DRC of attempts 1 and 2, and a full `signoff run`. At 213b0e2 only supply, loop_dm, loop_cm, thd, olgain and startup were rerun, at tt.
