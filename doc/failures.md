@@ -181,3 +181,7 @@ Lowering stage 2 from 0.8 to 0.6 uA a side with the 1.3 um nulling devices kept 
 ## Newton fails on the held state in two supply attempts
 
 In supply attempts 1 and 2 (stage 2 at 0.6 uA a side with the 1.3 um nulling devices), the noise and closed decks at tt stopped before their analyses. After the 500 ms held settle, Newton from the seeds, dynamic and true gmin stepping all failed, and the transient fallback stopped with "timestep too small" (`signoff sim signoff/telota.toml noise closed --corner tt`). loop_dm and loop_cm, which take the same held path but break the outputs with the probe, converged on the same circuits, and so did the noise and closed decks of supply attempt 3, which differs from attempt 2 only in the nulling devices' width. The cause was not found in the time given, so those rows carry no value for attempts 1 and 2.
+
+## Noise above the band at ss with the nulling device narrowed
+
+Supply attempt 3 (stage 2 at 0.6 uA, pair at 1.4 uA, 1 um nulling devices) read an output noise excess of 3.27 dB at ss against the 3 dB of output_noise_excess, with 2.53 dB at tt and 1.37 dB at ff (`signoff sim signoff/telota.toml noise --corner ss` on 5a9fe5a). Holding Rz gm5 near 2.1 at the lower gm5 makes Rz - 1/gm5 a third larger, which raises the closed-loop shelf above the band. With the 1.3 um devices kept, the reset-mode margin fell to 44 deg instead. A width between the two, or a larger Cc, was not tried, so the attempt stays out of cir/.

@@ -55,15 +55,17 @@ The noise shares of attempt 3 at tt are 66.8 nV/rtHz from the pair, 32.8 from th
 | loop_dm.pm_deg (pm_dm, at least 55) | 101.3 | 102.9 |
 | loop_dm.pm_reset_deg (target at least 45) | 59.2 | 63.2 |
 | loop_cm.pm_deg (pm_cm, at least 50) | 99.8 | 108.8 |
-| noise.vn_10k_nv (noise_10k, at most 100) | not run | 94.75 |
-| noise.onoise_excess_db (output_noise_excess, at most 3) | not run | 1.37 |
+| noise.vn_10k_nv (noise_10k, at most 100) | 70.83 | 94.75 |
+| noise.onoise_excess_db (output_noise_excess, at most 3) | 3.27, missed | 1.37 |
 
 At ff the noise shares are 82.3 nV/rtHz from the pair, 36.3 from the loads and 28.1 from the pseudo-resistors, so the lower pair current costs about 1 nV/rtHz of the 5.3 left under the limit (about 94 for 213b0e2, not rerun).
 
+The nominal mismatch run at tt (`signoff sim signoff/telota.toml mismatch --corner tt --samples 0` on 5a9fe5a) gives cm_err_mv 0.99, vos_mv 0.03, shift_p_mv and shift_n_mv 79.1, tail_vds_mv 346.6 and i_chain_p_pa 5.79, which meets cm_error_nominal at tt.
+
 ## Outcome
 
-Attempts 2 and 3 reach 5.907 uA at tt, which meets the stretch row with 0.09 uA to spare. Attempt 3 is the best of the three, and every row run on it is met. It is not kept in cir/. It changes the stage-1 loads, so cm_error over the 30 mismatch samples at tt is needed before it can be adopted, and that run (about two hours on two cores) was not made. cir/ on this branch is therefore the design of 213b0e2, and the stretch row stays missed at 6.715 uA there.
+Attempts 2 and 3 reach 5.907 uA at tt, which meets the stretch row with 0.09 uA to spare. Attempt 3 is the best of the three and meets every binding row that was run at tt, ss and ff, but it misses the project's output_noise_excess row at ss (3.27 dB against 3). The 1 um nulling devices that restore the reset-mode margin also raise the closed-loop shelf above the band (doc/failures.md). It changes the stage-1 loads as well, so cm_error over the 30 mismatch samples at tt is needed before it can be adopted, and that run (about two hours on two cores) was not made. Attempt 3 is therefore not kept. cir/ on this branch is therefore the design of 213b0e2, and the stretch row stays missed at 6.715 uA there.
 
 The redrawn core of attempt 3 passes DRC and LVS and covers 31,795 um2 against 30,227 um2 (`signoff run signoff/telota_core.toml --only drc,lvs` on 5a9fe5a).
 
-Not run for this record: the mismatch bench over 30 samples for any attempt, closed at ss and ff, thd and startup at ss and ff, the model bench, DRC of attempts 1 and 2, and a full `signoff run`. At 213b0e2 only supply, loop_dm, loop_cm, thd, olgain and startup were rerun, at tt.
+Not run for this record: the mismatch bench over 30 samples for any attempt, noise at ss and ff for attempts 1 and 2, closed at ss and ff, thd and startup at ss and ff, the model bench, DRC of attempts 1 and 2, and a full `signoff run`. At 213b0e2 only supply, loop_dm, loop_cm, thd, olgain and startup were rerun, at tt.
