@@ -64,8 +64,8 @@ The nominal mismatch run at tt (`signoff sim signoff/telota.toml mismatch --corn
 
 ## Outcome
 
-Attempts 2 and 3 reach 5.907 uA at tt, which meets the stretch row with 0.09 uA to spare. Attempt 3 is the best of the three and meets every binding row that was run at tt, ss and ff, but it misses the project's output_noise_excess row at ss (3.27 dB against 3). The 1 um nulling devices that restore the reset-mode margin also raise the closed-loop shelf above the band (doc/failures.md). It changes the stage-1 loads as well, so cm_error over the 30 mismatch samples at tt is needed before it can be adopted, and that run (about two hours on two cores) was not made. Attempt 3 is therefore not kept. cir/ on this branch is therefore the design of 213b0e2, and the stretch row stays missed at 6.715 uA there.
+Attempts 2 and 3 reach 5.907 uA at tt, which meets the stretch row with 0.09 uA to spare. Attempt 3 is the best of the three and meets every binding row that was run at tt, ss and ff, but it misses the project's output_noise_excess row at ss (3.27 dB against 3). The 1 um nulling devices that restore the reset-mode margin also raise the closed-loop shelf above the band (doc/failures.md). It changes the stage-1 loads as well, so cm_error over the 30 mismatch samples at tt is needed before it can be adopted, and that run (about two hours on two cores) was not made. Attempt 3 is therefore not kept, and cir/ on this branch is the design of 213b0e2, where the stretch row stays missed at 6.715 uA.
 
 The redrawn core of attempt 3 passes DRC and LVS and covers 31,795 um2 against 30,227 um2 (`signoff run signoff/telota_core.toml --only drc,lvs` on 5a9fe5a).
 
-Not run for this record: the mismatch bench over 30 samples for any attempt, noise at ss and ff for attempts 1 and 2, closed at ss and ff, thd and startup at ss and ff, the model bench, DRC of attempts 1 and 2, and a full `signoff run`. At 213b0e2 only supply, loop_dm, loop_cm, thd, olgain and startup were rerun, at tt.
+Not run for this record: the mismatch bench over 30 samples for any attempt, loop_dm, loop_cm and noise at ss and ff for attempts 1 and 2, closed at ss and ff, thd and startup at ss and ff, the model bench, DRC of attempts 1 and 2, and a full `signoff run`. At 213b0e2 only supply, loop_dm, loop_cm, thd, olgain and startup were rerun, at tt.
