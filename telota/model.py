@@ -305,9 +305,9 @@ Vacp acp 0 dc 0 ac 0.5
 Vacn acn 0 dc 0 ac 0.5 180
 
 * Newton from zero misses the servo's balance on some drawings of the core, and the
-* transient op that ngspice falls back to leaves the inductors unsettled, so the
-* ports start at vcm and Newton gets the iterations that the loop benches give it.
-.nodeset v(op)={{vcm}} v(on)={{vcm}} v(ip)={{vcm}} v(in)={{vcm}}
+* transient op that ngspice falls back to leaves the inductors unsettled, so every
+* node starts from the operating point of the same circuit with the inductors shorted.
+{nodesets}
 .options itl1=3000
 
 .control
@@ -389,8 +389,37 @@ def run_deck(folder, name, text):
     return log
 
 
+SERVO = ("Lsp on ip 1e9\nLsn op in 1e9", "Vsp on ip 0\nVsn op in 0")
+
+
+def node_voltages(log):
+    """Node voltages of an ngspice 'print all' after an op, branch currents left out."""
+    found = re.findall(r"(?m)^(\S+) = (\S+)$", log)
+    voltages = {name: float(value) for name, value in found if "#" not in name and not name.startswith("@")}
+    if not voltages:
+        raise BenchError("start: no node voltages in the log")
+    return voltages
+
+
+def servo_start(folder, header, netlist):
+    """Nodesets of every node from the fit deck with its servo inductors shorted.
+
+    Newton converges there directly, and at dc the inductors are the same shorts, so
+    the fit deck's Newton starts at its own solution."""
+    text = CORE_DECK.format(header=header, netlist=netlist, nodesets="")
+    if SERVO[0] not in text:
+        raise BenchError("the fit deck no longer has its servo inductors")
+    text = text.replace(*SERVO)
+    text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n\n.end\n"
+    log = run_deck(folder, "start", text)
+    if "transient op" in log.lower():
+        raise BenchError("start: the operating point came from a transient")
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in node_voltages(log).items())
+
+
 def fit_core(folder, header, netlist):
-    log = run_deck(folder, "core", CORE_DECK.format(header=header, netlist=netlist))
+    nodesets = servo_start(folder, header, netlist)
+    log = run_deck(folder, "core", CORE_DECK.format(header=header, netlist=netlist, nodesets=nodesets))
     if "transient op" in log.lower():
         raise BenchError("core: the operating point came from a transient, which leaves the servo unsettled")
     found = figures(log)

@@ -271,3 +271,13 @@ def test_tail_checks_leave_the_model_deck_alone():
 def test_without_tail_drops_the_whole_check():
     deck = "let a = 1\nif tail_vds < 0.1\n  echo \"Error: tail\"\nend\nprint a tail_vds_mv\nif a > 2\n  echo x\nend\n"
     assert model.without_tail(deck) == "let a = 1\nprint a\nif a > 2\n  echo x\nend\n"
+
+
+def test_node_voltages_leave_out_branches():
+    log = "Note: op\nop = 4.5e-01\nxcore.x1_tail = 7.1e-01\nvsp#branch = -1.2e-11\n@m.x1[id] = 1e-6\n"
+    assert model.node_voltages(log) == {"op": 0.45, "xcore.x1_tail": 0.71}
+
+
+def test_node_voltages_of_an_empty_log_fail():
+    with pytest.raises(model.BenchError, match="no node voltages"):
+        model.node_voltages("Error: singular matrix\n")
