@@ -161,7 +161,7 @@ Each fault is a patch in tests/faults that the sign-off applies to a copy of the
 | Fault | Slip | Caught by |
 |---|---|---|
 | cmfb_polarity | the DDA's sense and reference inputs exchanged, so the common-mode loop turns positive | pm_cm (loop_cm) |
-| miller_cap_area | both Miller capacitors drawn at a tenth of their area (0.75 pF), which moves the model's fitted poles | pm_cm (loop_cm) |
+| miller_cap_area | both Miller capacitors drawn with 20 um sides (0.6 pF, a twelfth of their area), which moves the model's fitted poles | pm_cm (loop_cm) |
 | pair_dummy_on_signal | the last dummy of the input pair wired as a finger of XM1p | LVS of telota_core |
 
 On a patched copy at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --corner tt` gave pm_cm = -66.5 deg under cmfb_polarity (115.1 deg without it). miller_cap_area is the Miller-node fault whose core the model bench still fits, and doc/failures.md gives its model figures with and without it at every corner.

@@ -114,6 +114,8 @@ The planted fault miller_cap_area draws both Miller capacitors at a tenth of the
 
 The slip is caught by pm_cm (`signoff run signoff/telota.toml --only faults`).
 
+The table belongs to the 6 pF drawing of commit 9eb2d11. On the adopted drawing (7.5 pF, stage 2 at 0.6 uA), the capacitors at a tenth of their area (22.4 um sides, 0.75 pF) stopped the held settle of loop_cm at tt with "timestep too small", so pm_cm got no value there and the fault did not count as caught (CI run at commit a0b75a3). With 20 um sides (0.6 pF, a twelfth of the area) the settle holds and pm_cm reads 43.0, 54.5 and 26.7 deg at tt, ss and ff against 101.6, 97.6 and 107.0 deg without the fault (`signoff sim signoff/telota.toml loop_cm --corner tt,ss,ff` on a patched copy with the core redrawn), and the planted fault now draws that size.
+
 ## Closed-loop shelf above the band
 
 Above the nulling zero the core's gain flattens near gm1 (Rz - 1/gm5), about 10 with the first 0.7 um nulling devices (307 kOhm) and 3 pF Miller capacitors. The differential loop gain then stayed near -3 dB from 300 kHz to 2 MHz, and the closed-loop gain fell from 20 dB only to a shelf near 13 dB before the output pole. The noise bench put the differential output noise from 100 Hz to 10 MHz at 521, 442 and 710 uV rms against 335, 241 and 560 uV rms from 100 Hz to 20 kHz, an excess of 3.84, 5.25 and 2.07 dB at tt, ss and ff (`signoff sim signoff/telota.toml noise --corner tt`, and likewise at ss and ff, before the change).
