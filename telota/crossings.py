@@ -11,6 +11,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from telota import read_figures
@@ -76,15 +77,22 @@ def main(argv=None):
     parser.add_argument("--benches", nargs="+", default=list(BENCHES))
     arguments = parser.parse_args(argv)
 
-    rows = []
-    for bench in arguments.benches:
-        for label, corner, extra in CASES:
-            out = Path(arguments.out) / f"{bench}_{corner}_{'_'.join(extra[1::2]) or 'nominal'}"
-            command, found, errors, _ = run_case(bench, corner, extra, out)
-            rows.append((bench, label, command, found, errors))
-        out = Path(arguments.out) / f"{bench}_passives"
-        command, found, errors = run_passives(bench, out)
-        rows.append((bench, PASSIVES, command, found, errors))
+    def case(bench, label, corner, extra):
+        out = Path(arguments.out) / f"{bench}_{corner}_{'_'.join(extra[1::2]) or 'nominal'}"
+        command, found, errors, _ = run_case(bench, corner, extra, out)
+        return bench, label, command, found, errors
+
+    def passives(bench):
+        command, found, errors = run_passives(bench, Path(arguments.out) / f"{bench}_passives")
+        return bench, PASSIVES, command, found, errors
+
+    # every run is a single-threaded ngspice, so they go side by side
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        jobs = []
+        for bench in arguments.benches:
+            jobs += [pool.submit(case, bench, label, corner, extra) for label, corner, extra in CASES]
+            jobs.append(pool.submit(passives, bench))
+        rows = [job.result() for job in jobs]
 
     lines = ["# Crossing runs", "",
              "Written by `make crossings` (telota/crossings.py) from the runs listed below, "

@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from telota import currents, results
+from telota import currents, read_figures, results
 from telota.netlist import read_netlist
 
 AMPLIFIER, CORE = "signoff/telota.toml", "signoff/telota_core.toml"
@@ -258,6 +258,31 @@ def first_value(run, name, corner="tt"):
     return rows[0].worst([value for value, _ in entries])
 
 
+NOISE_FIGURES = ("onoise_20k_uv", "onoise_10meg_uv", "onoise_excess_db")
+
+
+def output_noise(run, corners=("tt", "ss", "ff")):
+    """The noise bench's integrated differential output noise at each corner, from the run's logs."""
+    found = {}
+    for corner in corners:
+        log = run.folder / "spec" / "noise" / corner / "run.log"
+        if not log.is_file():
+            raise ValueError(f"{log}: no such file")
+        figures = read_figures(log.read_text())
+        missing = [name for name in NOISE_FIGURES if name not in figures]
+        if missing:
+            raise ValueError(f"{log}: no {', '.join(missing)}")
+        found[corner] = [figures[name] for name in NOISE_FIGURES]
+    return found
+
+
+def noise_table(found):
+    lines = ["| Corner | 100 Hz to 20 kHz | 100 Hz to 10 MHz | Excess above the band |", "|---|---|---|---|"]
+    for corner, (band, wide, excess) in found.items():
+        lines.append(f"| {corner} | {band:.0f} uV rms | {wide:.0f} uV rms | {excess:.2f} dB |")
+    return "\n".join(lines)
+
+
 def key_parameters(amplifier, core):
     corners = corner_ranges(amplifier.config)
     supplies = sorted(corner["vdd"] for corner in corners)
@@ -330,6 +355,10 @@ def document(amplifier, core, block_currents, devices, plot_folder):
         pin_table("telota"),
         "### telota_core",
         pin_table("telota_core"),
+        "## Output noise",
+        "The noise bench integrates the differential output noise of the closed loop from 100 Hz to 20 kHz and "
+        "to 10 MHz. A sampler on the outputs without an anti-alias filter folds the wider band into its own.",
+        noise_table(output_noise(amplifier)),
         "## Supply current by block",
         "Each MOS with its drain or source on vdd is charged to the block that holds it. The currents are "
         "printed by a rerun of the supply bench's deck from the amplifier's run at tt, at the end of its "

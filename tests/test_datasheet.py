@@ -198,3 +198,29 @@ def test_named_markers(tmp_path):
     assert readme.read_text() == "draws\n<!-- supply start -->\nnew\n<!-- supply end -->\nfrom 1.2 V\n"
     with pytest.raises(ValueError, match="results start"):
         results.write_between_markers(readme, "table")
+
+
+def noise_run(tmp_path, logs):
+    for corner, text in logs.items():
+        folder = tmp_path / "spec" / "noise" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    return SimpleNamespace(folder=tmp_path)
+
+
+def test_known_output_noise(tmp_path):
+    run = noise_run(tmp_path, {"tt": "onoise_20k_uv = 290.6\nonoise_10meg_uv = 374.5\nonoise_excess_db = 2.2\n",
+                               "ff": "onoise_20k_uv = 485.3\nonoise_10meg_uv = 556.6\nonoise_excess_db = 1.19\n"})
+    found = datasheet.output_noise(run, corners=("tt", "ff"))
+    assert found == {"tt": [290.6, 374.5, 2.2], "ff": [485.3, 556.6, 1.19]}
+    table = datasheet.noise_table(found)
+    assert "| tt | 291 uV rms | 374 uV rms | 2.20 dB |" in table
+    assert "| ff | 485 uV rms | 557 uV rms | 1.19 dB |" in table
+
+
+def test_missing_or_garbled_noise_log_fails(tmp_path):
+    run = noise_run(tmp_path, {"tt": "onoise_20k_uv = 290.6\nonoise_excess_db = 2.2\n"})
+    with pytest.raises(ValueError, match="onoise_10meg_uv"):
+        datasheet.output_noise(run, corners=("tt",))
+    with pytest.raises(ValueError, match="no such file"):
+        datasheet.output_noise(run, corners=("ss",))

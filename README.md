@@ -2,7 +2,7 @@
 
 telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor chip on IHP SG13G2. It gives a gain of 10 from 100 Hz to 20 kHz and draws
 <!-- supply start -->
-6.69 uA at tt (supply bench, `signoff run signoff/telota.toml` at commit 15f327f)
+5.91 uA at tt (supply bench, `signoff run signoff/telota.toml` at commit d2afcf3)
 <!-- supply end -->
 from 1.2 V. The input capacitors (2 pF) couple the sensor into the virtual-ground nodes of a two-stage Miller OTA, and the feedback capacitors (200 fF) set the gain. A series MOS pseudo-resistor across each feedback capacitor holds the DC level of the input nodes, and a reset switch shorts it at start-up.
 
@@ -28,33 +28,34 @@ Microwatt fully differential OTAs usually sense their output common mode with re
 The table below is written by `make datasheet` (telota/datasheet.py) from the spec/values.csv and report.json of the last `signoff run` of each configuration, so no figure in it is typed. The same script writes doc/datasheet.md, which adds the key parameters, pins, supply current by block, area, device table and plots. The typical corner is tt (1.2 V, 27 C), the slow one ss (1.08 V, 0 C), the fast one ff (1.32 V, 70 C). The margin is the distance of the worst value from the limit, negative where the row is missed. The Netlist column says what the sign-off simulated: "extracted" is the core alone from its layout, and "telota_core extracted, rest schematic" marks the amplifier's rows, whose pseudo-resistors and bias stay schematic. The Status column is the report's own. A row with an empty cell gave no value there, and every row marked pending stands in signoff/pending with its reason.
 
 <!-- results start -->
-From `signoff run signoff/telota.toml` at commit 15f327f, verdict PASS.
+From `signoff run signoff/telota.toml` at commit d2afcf3, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current into vdd, 1.2 V, 27 C, typical, transistors | at most 10 uA | 6.69 uA |  |  | +3.31 uA | telota_core extracted, rest schematic | met |
-| Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 70.91 dB | 71.63 dB | 69.7 dB | +7.7 dB | telota_core extracted, rest schematic | met |
-| Differential loop phase margin, closed-loop amplifier | at least 55 deg | 120.6 deg | 122.3 deg | 117.6 deg | +62.6 deg | telota_core extracted, rest schematic | met |
-| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 115.1 deg | 118.7 deg | 66.69 deg | +16.7 deg | telota_core extracted, rest schematic | met |
-| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78.27 nV/rtHz | 70.56 nV/rtHz | 96.71 nV/rtHz | +3.29 nV/rtHz | telota_core extracted, rest schematic | met |
-| THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -73.64 dB | -70.18 dB | -77.88 dB | +10.2 dB | telota_core extracted, rest schematic | met |
-| Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 12.29 mV (30 samples) |  |  | +2.71 mV | telota_core extracted, rest schematic | met |
-| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.455 dB | telota_core extracted, rest schematic | met |
-| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors | at least 19.5, at most 20.5 dB | 19.96 dB | 19.96 dB | 19.94 dB | +0.443 dB | telota_core extracted, rest schematic | met |
-| Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 38.66 Hz | 41.41 Hz | 51.27 Hz | +48.7 Hz | telota_core extracted, rest schematic | met |
-| Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 1.262e+05 Hz | 1.246e+05 Hz | 1.244e+05 Hz | +1.04e+05 Hz | telota_core extracted, rest schematic | met |
-| Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 22.65 us | 26.22 us | 22.4 us | +174 us | telota_core extracted, rest schematic | met |
-| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.9786 % | 0.8871 % | 1.003 % | +9 % | telota_core extracted, rest schematic | met |
-| Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 28.09 mV (30 samples) |  |  | -18.1 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
-| Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 6.69 uA |  |  | -0.69 uA | telota_core extracted, rest schematic | missed on the schematic (stretch) |
-| Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -76.67 dB | +10.7 dB | telota_core extracted, rest schematic | met |
-| Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 0.1833 mV | 0.8467 mV | 0.6977 mV | +14.2 mV | telota_core extracted, rest schematic | met |
+| Supply current into vdd, 1.2 V, 27 C, typical, transistors | at most 10 uA | 5.907 uA |  |  | +4.09 uA | telota_core extracted, rest schematic | met |
+| Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | telota_core extracted, rest schematic | met |
+| Differential loop phase margin, closed-loop amplifier | at least 55 deg | 100.5 deg | 98.9 deg | 101.2 deg | +43.9 deg | telota_core extracted, rest schematic | met |
+| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 101.6 deg | 97.6 deg | 107 deg | +47.6 deg | telota_core extracted, rest schematic | met |
+| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78 nV/rtHz | 70.84 nV/rtHz | 94.76 nV/rtHz | +5.24 nV/rtHz | telota_core extracted, rest schematic | met |
+| THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -74.15 dB | -68.1 dB | -79.79 dB | +8.1 dB | telota_core extracted, rest schematic | met |
+| Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 11.14 mV (30 samples) |  |  | +3.86 mV | telota_core extracted, rest schematic | met |
+| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.46 dB | telota_core extracted, rest schematic | met |
+| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors | at least 19.5, at most 20.5 dB | 19.96 dB | 19.97 dB | 19.94 dB | +0.444 dB | telota_core extracted, rest schematic | met |
+| Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 52.57 Hz | 47.09 Hz | 68.31 Hz | +31.7 Hz | telota_core extracted, rest schematic | met |
+| Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 4.945e+04 Hz | 5.034e+04 Hz | 4.802e+04 Hz | +2.8e+04 Hz | telota_core extracted, rest schematic | met |
+| Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 63.61 us | 93.75 us | 31.76 us | +106 us | telota_core extracted, rest schematic | met |
+| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.6508 % | 0.01672 % | 0.3 % | +9.35 % | telota_core extracted, rest schematic | met |
+| Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 14.68 mV (30 samples) |  |  | -4.68 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
+| Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 5.907 uA |  |  | +0.0933 uA | telota_core extracted, rest schematic | met on the schematic (stretch) |
+| Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -79.48 dB | +13.5 dB | telota_core extracted, rest schematic | met |
+| Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 0.9704 mV | 2.358 mV | 0.0351 mV | +12.6 mV | telota_core extracted, rest schematic | met |
+| Differential output noise from 100 Hz to 10 MHz over that from 100 Hz to 20 kHz | at most 3 dB | 2.204 dB | 2.856 dB | 1.19 dB | +0.144 dB | telota_core extracted, rest schematic | met |
 
-From `signoff run signoff/telota_core.toml` at commit 15f327f, verdict PASS.
+From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 70.91 dB | 71.63 dB | 69.7 dB | +7.7 dB | extracted | met |
+| Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | extracted | met |
 <!-- results end -->
 
 Each input node is tied to the opposite output by a chain of ten pseudo-resistor elements that carries the whole gate current of its input device, so the input node needs no sink, no replica and no thick-oxide device. The input nodes therefore sit about 45 to 95 mV above the outputs, and every bench that settles the amplifier refuses a state in which the stage-1 tail keeps less than 100 mV (doc/attempts/input_node_chain.md). The Miller capacitors are 7.5 pF with 1.1 um nulling devices, which holds the output noise above the band to within 3 dB of the noise in it (doc/failures.md, closed-loop shelf).

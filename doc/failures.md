@@ -116,6 +116,14 @@ The slip is caught by pm_cm (`signoff run signoff/telota.toml --only faults`).
 
 The table belongs to the 6 pF drawing of commit 9eb2d11. On the adopted drawing (7.5 pF, stage 2 at 0.6 uA), the capacitors at a tenth of their area (22.4 um sides, 0.75 pF) stopped the held settle of loop_cm at tt with "timestep too small", so pm_cm got no value there and the fault did not count as caught (CI run at commit a0b75a3). With 20 um sides (0.6 pF, a twelfth of the area) the settle holds and pm_cm reads 43.0, 54.5 and 26.7 deg at tt, ss and ff against 101.6, 97.6 and 107.0 deg without the fault (`signoff sim signoff/telota.toml loop_cm --corner tt,ss,ff` on a patched copy with the core redrawn), and the planted fault now draws that size.
 
+On the adopted drawing the model bench fits the faulty core and moves its figures as follows (clean from the CI run at commit d2afcf3, fault from `signoff sim signoff/telota.toml model --corner tt` on a copy of that commit with the patch applied and the core redrawn; the fault's model bench was not run at ss and ff).
+
+| Corner | fp1, clean / fault | fp2, clean / fault | fz, clean / fault | f_high of the transistors, clean / fault | bw_err_pct, clean / fault |
+|---|---|---|---|---|---|
+| tt | 204.0 Hz / 2166 Hz | 690 kHz / 996 kHz | 210 kHz / 60 MHz | 49.4 kHz / 808 kHz | 0.65 / 0.03 |
+| ss | 184.2 Hz / not run | 690 kHz / not run | 235 kHz / not run | 50.3 kHz / not run | 0.02 / not run |
+| ff | 232.1 Hz / not run | 652 kHz / not run | 193 kHz / not run | 48.0 kHz / not run | 0.30 / not run |
+
 ## Closed-loop shelf above the band
 
 Above the nulling zero the core's gain flattens near gm1 (Rz - 1/gm5), about 10 with the first 0.7 um nulling devices (307 kOhm) and 3 pF Miller capacitors. The differential loop gain then stayed near -3 dB from 300 kHz to 2 MHz, and the closed-loop gain fell from 20 dB only to a shelf near 13 dB before the output pole. The noise bench put the differential output noise from 100 Hz to 10 MHz at 521, 442 and 710 uV rms against 335, 241 and 560 uV rms from 100 Hz to 20 kHz, an excess of 3.84, 5.25 and 2.07 dB at tt, ss and ff (`signoff sim signoff/telota.toml noise --corner tt`, and likewise at ss and ff, before the change).

@@ -64,7 +64,7 @@ The nominal mismatch run at tt (`signoff sim signoff/telota.toml mismatch --corn
 
 ## Attempt 4
 
-Attempt 4 is attempt 3 with 7.5 pF Miller capacitors and 1.1 um nulling devices, the drawing that brings the output noise excess under 3 dB at ss with the sink-free chain (doc/failures.md, output noise above the band at ss). At ss it read 55.0 deg of reset-mode margin, 2.86 dB of excess and 70.84 nV/rtHz at 10 kHz (`signoff sim signoff/telota.toml noise loop_dm --corner ss` on a copy of the project). It is adopted, and its figures at every corner, cm_error over the 30 samples included, are those of the project's sign-off run in the README and the datasheet.
+Attempt 4 is attempt 3 with 7.5 pF Miller capacitors and 1.1 um nulling devices, the drawing that brings the output noise excess under 3 dB at ss with the sink-free chain (doc/failures.md, output noise above the band at ss). At ss it read 55.0 deg of reset-mode margin, 2.86 dB of excess and 70.84 nV/rtHz at 10 kHz (`signoff sim signoff/telota.toml noise loop_dm --corner ss` on a copy of the project). It is adopted. In the CI run at commit d2afcf3 it draws 5.907 uA at tt and meets every binding row at tt, ss and ff: cm_error worst 11.14 mV over the 30 samples, pm_dm 98.9 deg and pm_cm 97.6 deg worst (ss), pm_reset 55.0 deg at ss, noise_10k 94.8 nV/rtHz at ff, thd_1k -68.1 dB at ss, f_high 48.0 kHz at ff and start-up 93.7 us at ss (63.6 us at tt, against 26 us before, with the larger Miller capacitors). The offset stretch row moves from 12.42 to 14.68 mV worst, and the terms of that change were not separated on this drawing. The README's table and the datasheet give every figure of that run.
 
 ## Outcome of attempts 1 to 3
 
