@@ -31,7 +31,7 @@ XCLn outn vss cap_cmim w=25.77u l=25.77u
 
 * The input nodes settle in common mode with R (Cin + Cf + Cp), some 40 ms, so the
 * record runs 600 ms and its last 50 ms must hold still to 0.1 mV. The step is held
-* to 50 us because with 200 us steps the chains' drops jitter by up to 0.3 mV peak to
+* to 50 us because with 200 us steps the chains' drops jitter by about 0.15 mV peak to
 * peak around their settled value, which the drift check reads as drift.
 .control
 save all @n.xdut.xprp.x1.xm1.nsg13_lv_pmos[ids] @n.xdut.xprn.x1.xm1.nsg13_lv_pmos[ids]
