@@ -111,7 +111,7 @@ The first amplifier that met its typical rows was read and probed. Each row give
    * - C3
      - The mismatch bench read samples from the transient fallback.
      - serious
-     - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose stage-1 tail keeps under 100 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially. With the sink-free chains the chains' drops jittered by up to 0.3 mV peak to peak around their settled value with the 200 us step, and one sample in 30 was refused (doc/failures.md, differential wander). The step is now held to 50 us.
+     - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose stage-1 tail keeps under 100 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially. With the sink-free chains the chains' drops jittered by about 0.15 mV peak to peak around their settled value with the 200 us step, and one sample in 30 was refused (doc/failures.md, differential wander). The step is now held to 50 us.
      - mismatch.cm_err_mv over 30 samples, every one settled: worst 11.14 mV (sample 14) in the CI run at commit d2afcf3.
    * - C4
      - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
