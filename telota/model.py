@@ -250,7 +250,7 @@ def closed_body(data_name, tail=True):
             if not tail:
                 nested = [f".include {path.parent / inner.split(None, 1)[1]}" if inner.lower().startswith(".include")
                           else inner for inner in path.read_text().splitlines()]
-                line = f"* {path.name}\n" + without_tail("\n".join(nested))
+                line = f"* {path.name}\n" + "\n".join(nested)
         body.append(line)
     text = "\n".join(body) + "\n"
     if not tail:
