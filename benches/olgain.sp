@@ -9,7 +9,8 @@ Vcm vcm 0 {vcm}
 Iref 0 iref {iref}
 
 Xbias iref vbp vrz vpr vsource vdd vss telota_bias
-Xcore ip in op on op on vcm vbp vrz vdd vss telota_core
+* normal operation, rst on vss
+Xcore ip in op on op on vcm vbp vrz vss vdd vss telota_core
 
 * next stage, 1 pF a side
 XCLp op vss cap_cmim w=25.77u l=25.77u

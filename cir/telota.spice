@@ -37,7 +37,7 @@ XPRp xp outn rst vpr vsource vdd vss telota_pr
 XPRn xn outp rst vpr vsource vdd vss telota_pr
 
 * ota, sensing the outputs, and bias
-Xcore xp xn op on outp outn vcm vbp vrz vdd vss telota_core
+Xcore xp xn op on outp outn vcm vbp vrz rst vdd vss telota_core
 Xbias iref vbp vrz vpr vsource vdd vss telota_bias
 
 * estimated wire loads

@@ -417,11 +417,11 @@ def family(groups, edge=()):
     return result
 
 
-LOADS = [["XM3p", "XM3n"], ["XMc"], ["XM5p", "XM5n"]]
-SOURCES = [["XM0"], ["XM6p", "XM6n"], ["XMtsp", "XMtrp", "XMtrn", "XMtsn"]]
+LOADS = [["XM3p", "XM3n"], ["XMc"], ["XM5p", "XM5n"], ["XM5xp", "XM5xn"]]
+SOURCES = [["XM0"], ["XM6p", "XM6n"], ["XM6xp", "XM6xn"], ["XMtsp", "XMtrp", "XMtrn", "XMtsn"]]
 
-ROWS = [Row([Segment("vss", units, "vss")]) for units in family(LOADS, edge=["XMzp"])]
-ROWS += [Row([Segment("vdd", units, "vdd")]) for units in family(SOURCES)]
+ROWS = [Row([Segment("vss", units, "vss")]) for units in family(LOADS, edge=["XMzp", "XMg5p", "XMd5p", "XMidp"])]
+ROWS += [Row([Segment("vdd", units, "vdd")]) for units in family(SOURCES, edge=["XMgsp", "XMgup", "XMiup"])]
 
 # the pair's dummies sit wholly on tail, the pair's own well, because a rail on their
 # diffusions would forward-bias them into that well

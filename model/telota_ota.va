@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module telota_ota(ip, in, op, on, sp, sn, vcm, vbp, vrz, vdd, vss);
-    inout ip, in, op, on, sp, sn, vcm, vbp, vrz, vdd, vss;
-    electrical ip, in, op, on, sp, sn, vcm, vbp, vrz, vdd, vss;
+module telota_ota(ip, in, op, on, sp, sn, vcm, vbp, vrz, rst, vdd, vss);
+    inout ip, in, op, on, sp, sn, vcm, vbp, vrz, rst, vdd, vss;
+    electrical ip, in, op, on, sp, sn, vcm, vbp, vrz, rst, vdd, vss;
     electrical first, second, noisy;
 
     // gain and dynamics

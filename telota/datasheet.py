@@ -34,7 +34,8 @@ PINS = {
         "outn": ("output", "differential output around vcm"),
         "vcm": ("input", "common-mode reference"),
         "iref": ("input", "bias current into the pin"),
-        "rst": ("input", "reset, active high, shorts Cf and the pseudo-resistor"),
+        "rst": ("input", "reset, active high, bridges Cf and the pseudo-resistor with a switch and 1 MOhm, "
+                        "and switches in more of stage 2"),
         "vdd": ("supply", "positive supply"),
         "vss": ("supply", "ground"),
     },
@@ -48,6 +49,7 @@ PINS = {
         "vcm": ("input", "DDA reference and stage-1 tail bypass"),
         "vbp": ("input", "PMOS bias from telota_bias"),
         "vrz": ("input", "gate of the nulling devices, from telota_bias"),
+        "rst": ("input", "reset, active high, switches in the stage-2 boost"),
         "vdd": ("supply", "positive supply"),
         "vss": ("supply", "ground"),
     },

@@ -264,8 +264,8 @@ def closed_body(data_name, tail=True):
 
 def model_card(parameters):
     values = " ".join(f"{name}={parameters[name]:.6g}" for name in PARAMETERS)
-    return (".subckt telota_core ip in op on sp sn vcm vbp vrz vdd vss\n"
-            "Nota ip in op on sp sn vcm vbp vrz vdd vss telota_ota_fit\n"
+    return (".subckt telota_core ip in op on sp sn vcm vbp vrz rst vdd vss\n"
+            "Nota ip in op on sp sn vcm vbp vrz rst vdd vss telota_ota_fit\n"
             ".ends telota_core\n"
             f".model telota_ota_fit telota_ota {values}\n")
 
@@ -282,7 +282,7 @@ Iref 0 iref {{iref}}
 Vddc vdd vddc 0
 
 Xbias iref vbp vrz vpr vsource vdd vss telota_bias
-Xcore ip in op on op on vcm vbp vrz vddc vss telota_core
+Xcore ip in op on op on vcm vbp vrz vss vddc vss telota_core
 
 * loads of the closed loop: next stage, wire and Cf, whose far side is a virtual ground
 XCLp op vss cap_cmim w=25.77u l=25.77u
@@ -342,7 +342,7 @@ Vcm vcm 0 {{vcm}}
 Iref 0 iref {{iref}}
 
 Xbias iref vbp vrz vpr vsource vdd vss telota_bias
-Xcore ip in op on op on vcm vbp vrz vdd vss telota_core
+Xcore ip in op on op on vcm vbp vrz vss vdd vss telota_core
 XCLp op vss cap_cmim w=25.77u l=25.77u
 XCLn on vss cap_cmim w=25.77u l=25.77u
 

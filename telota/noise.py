@@ -66,7 +66,9 @@ def groups_by_net(deck_devices):
     order: the pair has its gate on ip or in, the tail and its bypass share the
     pair's common diffusion net, the loads sink the pair's other nets, stage 2 is
     driven from those nets or drives op and on or holds the nulling gate vrz, and
-    the rest of the core is the cmfb.
+    the rest of the core is the cmfb. The devices that switch a stage-2 gate drive
+    none of those nets, so stage 2 also takes every device on a gate of its own
+    that is no pair drain and no gate of the pair or tail, and so on outwards.
     """
     core = [device for device in deck_devices if CORE in device.cells_above]
     pair = [device for device in core if _is_mos(device, "pmos") and device.nodes[1] in ("ip", "in")]
@@ -98,6 +100,20 @@ def groups_by_net(deck_devices):
         else:
             group = "other"
         groups[device.path] = group
+
+    def gate(device):
+        return device.nodes[1] if len(device.nodes) > 2 else None
+
+    core_groups = {device.path: groups[device.path] for device in core}
+    shared = pair_drains | {"vdd", "vss"} | {gate(device) for device in core
+                                             if core_groups[device.path] in ("pair", "tail")}
+    switched = {gate(device) for device in core if core_groups[device.path] == "stage2"} - shared - {None}
+    while switched:
+        added = [device for device in core if groups[device.path] in ("loads", "cmfb")
+                 and _is_mos(device, "mos") and set(device.nodes) & switched]
+        for device in added:
+            groups[device.path] = "stage2"
+        switched = {gate(device) for device in added} - shared - {None}
     return groups
 
 

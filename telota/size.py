@@ -125,11 +125,18 @@ class Target:
     capacitance: float = 0.0
     density_of: str = ""
     triode: bool = False
+    reset_only: bool = False
 
 
 def copy(name, nodes, family, current, reason):
     unit = FAMILIES[family]
     return Target(name, nodes, f"sg13_lv_{unit.kind}", reason, family=family, current=current)
+
+
+def boost(name, nodes, family, current, reason):
+    """A copy that conducts only while rst is high."""
+    unit = FAMILIES[family]
+    return Target(name, nodes, f"sg13_lv_{unit.kind}", reason, family=family, current=current, reset_only=True)
 
 
 def by_ic(name, nodes, kind, current, ic, length, finger_w, reason):
@@ -153,7 +160,8 @@ def pair_of(targets):
         if target.name.endswith("p") or target.name.startswith("XRdp"):
             twin_nodes = target.nodes
             for old, new in (("d1p", "d1n"), ("ip", "in"), ("op", "on"), ("zp", "zn"), ("sp", "sn"),
-                             ("tsp", "tsn"), ("trp", "trn"), ("rdp", "rdn")):
+                             ("tsp", "tsn"), ("trp", "trn"), ("rdp", "rdn"), ("g5p", "g5n"), ("gxp", "gxn"),
+                             ("rstbp", "rstbn")):
                 twin_nodes = " ".join(new if node == old else node for node in twin_nodes.split())
             twin = Target(**{**target.__dict__, "name": twin_name(target.name), "nodes": twin_nodes,
                              "reason": f"same as {target.name}"})
@@ -178,6 +186,15 @@ STAGE2 = pair_of([
            capacitance=7.5e-12),
     Target("XMzp", "zp vrz d1p vss", "sg13_lv_nmos", "nulling resistor in triode, gate from the vrz "
            "replica stack", l=2.0, finger_w=0.1, triode=True),
+    boost("XM5xp", "op g5p vss vss", "load", 0.8e-6,
+          "reset boost, at the density of M5 so that d1 and Rz stay, even so that the rows keep their count"),
+    boost("XM6xp", "op gxp vdd vdd", "vbp", 0.8e-6, "reset boost load"),
+    fixed("XMg5p", "g5p rst d1p vss", "sg13_lv_nmos", 1.0, 1.0, "joins the boost gate to d1 in reset"),
+    fixed("XMd5p", "g5p rstbp vss vss", "sg13_lv_nmos", 1.0, 1.0, "holds the boost off"),
+    fixed("XMgsp", "gxp rstbp vbp vdd", "sg13_lv_pmos", 1.0, 1.0, "joins the boost load's gate to vbp in reset"),
+    fixed("XMgup", "gxp rst vdd vdd", "sg13_lv_pmos", 1.0, 1.0, "holds the boost load off"),
+    fixed("XMiup", "rstbp rst vdd vdd", "sg13_lv_pmos", 1.0, 1.0, "inverter on rst, one a side"),
+    fixed("XMidp", "rstbp rst vss vss", "sg13_lv_nmos", 1.0, 1.0, "inverter on rst, one a side"),
 ])
 
 CMFB = pair_of([
@@ -359,7 +376,8 @@ def size(process):
     sigma = mirror_sigma("nmos", load.ic, (load.w * load.l, cmc.w * cmc.l), process)
     miller = targets["telota_stage2", "XCcp"].capacitance
     core = sum(target.current for (block, _), target in targets.items()
-               if block in ("telota_stage1", "telota_stage2", "telota_cmfb") and target.family == "vbp")
+               if block in ("telota_stage1", "telota_stage2", "telota_cmfb") and target.family == "vbp"
+               and not target.reset_only)
 
     lines = [f"* telota sizes at {process.corner} ({process.vdd:g} V, {process.temperature_c:g} C), "
              f"Ut {process.ut * 1e3:.2f} mV",

@@ -206,7 +206,7 @@ Vdd vdd 0 1.2
 Vcm vcm 0 0.45
 Vp ip 0 dc 0.45 ac 0.5
 Vn in 0 dc 0.45 ac 0.5 180
-N1 ip in op on op on vcm vbp vrz vdd 0 ota
+N1 ip in op on op on vcm vbp vrz 0 vdd 0 ota
 Rbp vbp 0 1meg
 Rrz vrz 0 1meg
 .control

@@ -126,6 +126,28 @@ def test_groups_follow_nets_on_a_flat_extracted_core(tmp_path):
     assert hierarchical[("rsp",)] == flat[("rsp",)] == "sources"
 
 
+# a reset boost on op: a copy of M5 whose gate a pass device joins to d1p, an inverter on rst
+BOOST = HIERARCHICAL.replace("""XMc cmc cmc vss vss sg13_lv_nmos w=2u l=8u
+""", """XMc cmc cmc vss vss sg13_lv_nmos w=2u l=8u
+XM5xp op g5p vss vss sg13_lv_nmos w=4u l=8u
+XMg5p g5p rst d1p vss sg13_lv_nmos w=1u l=1u
+XMd5p g5p rstb vss vss sg13_lv_nmos w=1u l=1u
+XMiu rstb rst vdd vdd sg13_lv_pmos w=1u l=1u
+XMid rstb rst vss vss sg13_lv_nmos w=1u l=1u
+""").replace(".subckt telota_core ip in op on vdd vss", ".subckt telota_core ip in op on rst vdd vss").replace(
+    "Xcore xp xn outp outn vdd vss telota_core", "Xcore xp xn outp outn rst vdd vss telota_core")
+
+
+def test_switches_of_a_stage2_gate_are_stage2(tmp_path):
+    groups = groups_of(tmp_path, BOOST)
+    core = "xdut", "xcore"
+    for name in ("xm5p", "xm5xp", "xmg5p", "xmd5p", "xmiu", "xmid"):
+        assert groups[core + (name,)] == "stage2", name
+    assert groups[core + ("x1", "xm3p")] == groups[core + ("x1", "xm3n")] == "loads"
+    assert groups[core + ("xmc",)] == "cmfb"
+    assert groups[core + ("x1", "xm0")] == "tail"
+
+
 def test_unknown_device_falls_in_other_and_fails_main(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(HIERARCHICAL + "Xstray a b vss sg13_lv_nmos w=1u l=1u\n")

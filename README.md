@@ -58,7 +58,7 @@ From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
 | Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | extracted | met |
 <!-- results end -->
 
-Each input node is tied to the opposite output by a chain of ten pseudo-resistor elements that carries the whole gate current of its input device, so the input node needs no sink, no replica and no thick-oxide device. The input nodes therefore sit about 45 to 95 mV above the outputs, and every bench that settles the amplifier refuses a state in which the stage-1 tail keeps less than 100 mV (doc/attempts/input_node_chain.md). The Miller capacitors are 7.5 pF with 1.1 um nulling devices, which holds the output noise above the band to within 3 dB of the noise in it (doc/failures.md, closed-loop shelf).
+Each input node is tied to the opposite output by a chain of ten pseudo-resistor elements that carries the whole gate current of its input device, so the input node needs no sink, no replica and no thick-oxide device. The input nodes therefore sit about 45 to 95 mV above the outputs, and every bench that settles the amplifier refuses a state in which the stage-1 tail keeps less than 100 mV (doc/attempts/input_node_chain.md). The Miller capacitors are 7.5 pF with 1.1 um nulling devices, which holds the output noise above the band to within 3 dB of the noise in it (doc/failures.md, closed-loop shelf). While rst is high, stage 2 runs at 1.4 uA a side, because the reset-mode loop crosses over at a few hundred kHz, where stage 2 at 0.6 uA slews too slowly and the loop would fall into a relaxation cycle (doc/failures.md, relaxation cycle in reset).
 
 ## Key parameters
 
@@ -79,7 +79,7 @@ Each input node is tied to the opposite output by a chain of ten pseudo-resistor
 | outp, outn | output | differential output around vcm, (outp - outn) = 10 (inp - inn) in band |
 | vcm | input | common-mode reference, 0.45 V |
 | iref | input | 100 nA bias current into the pin |
-| rst | input | reset, active high, shorts Cf and the pseudo-resistor |
+| rst | input | reset, active high, bridges Cf and the pseudo-resistor with a switch and 1 MOhm, and switches in more of stage 2 |
 | vdd, vss | supply | 1.2 V nominal, ground |
 
 ## Blocks
@@ -87,9 +87,9 @@ Each input node is tied to the opposite output by a chain of ten pseudo-resistor
 | File | Contents |
 |---|---|
 | cir/telota.spice | top cell: Cin (ten 200 fF units a side), Cf, two telota_pr, telota_core, telota_bias and the estimated wire loads. telota_loop keeps the OTA outputs apart from the outputs, so that a bench can break both loops there. |
-| cir/telota_core.spice | stage 1, stage 2 and the DDA wired together |
+| cir/telota_core.spice | stage 1, stage 2 and the DDA wired together, with rst for the stage-2 boost |
 | cir/telota_stage1.spice | PMOS pair (45 um x 1.5 um, 1.4 uA a side), PMOS tail, NMOS loads driven wholly by cmc, and a small tail bypass on vcm into d1 |
-| cir/telota_stage2.spice | NMOS common source at 0.6 uA, PMOS loads, 7.5 pF Miller capacitors with the MOS nulling resistor between Cc and d1 |
+| cir/telota_stage2.spice | NMOS common source at 0.6 uA, PMOS loads, 7.5 pF Miller capacitors with the MOS nulling resistor between Cc and d1, and a further 0.8 uA of both switched in while rst is high |
 | cir/telota_cmfb.spice | two PMOS pairs on split tails of 0.4 uA with 0.78 MOhm (tt) rhigh degeneration, sense drains into a four-finger cmc diode, reference drains to vss |
 | cir/telota_bias.spice | iref mirror, vbp diode, vrz replica stack, the element sink line (vpr) and the element source line (vsource) shared by both chains |
 | cir/telota_pr.spice | ten back-to-back pseudo-resistor elements with level-shifted gates, and the reset switch |
@@ -104,8 +104,8 @@ The OTA core with its CMFB is drawn as one flat cell, telota_core, by layout/tel
 
 | Rows, from the bottom | Contents |
 |---|---|
-| three NMOS rows | the stage-1 loads, the cmc diode and M5 as one family of 1 um by 8 um fingers, with the nulling devices at the ends of the shortest row |
-| three PMOS rows | the vbp family (tail, stage-2 loads and the four DDA tails) in one merged NWell on vdd |
+| four NMOS rows | the stage-1 loads, the cmc diode, M5 and its reset boost as one family of 1 um by 8 um fingers, with the nulling devices, the boost gate switches and the rst inverters at the ends of the shortest row |
+| four PMOS rows | the vbp family (tail, stage-2 loads, their reset boost and the four DDA tails) in one merged NWell on vdd, with the boost gate switches and the rst inverters at the ends of the shortest row |
 | pair row | the input pair and the tail bypass in their well on tail, with the DDA's p half on its left and the mirrored n half on its right, each DDA device in the well of its own source |
 | top | the two Miller capacitors with the four rhigh pieces between them |
 

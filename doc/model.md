@@ -12,7 +12,7 @@ Each output sits at V(vcm) + Vod/2 or V(vcm) - Vod/2, passed through a smooth li
 
 The model has no slew-rate limit. The core's tail current over Cc gives about 1 V/us, far above the slope of a 1 Vpp output at 20 kHz.
 
-Each input pin carries cin to vss and sources the gate current ig into its node. The pseudo-resistor chain carries that current to the output, so a model without ig would leave out the input-node shift of ig times the chain resistance, which sets the chain's small-signal resistance and so the lower band edge. The supply draws idd from vdd to vss, and vbp and vrz are left unloaded as the core's gates leave them.
+Each input pin carries cin to vss and sources the gate current ig into its node. The pseudo-resistor chain carries that current to the output, so a model without ig would leave out the input-node shift of ig times the chain resistance, which sets the chain's small-signal resistance and so the lower band edge. The supply draws idd from vdd to vss, and vbp and vrz are left unloaded as the core's gates leave them. rst is a port only, because the model leaves out the stage-2 boost that the core switches in during reset, and the model bench holds it low.
 
 ## Parameters
 
