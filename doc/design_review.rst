@@ -202,7 +202,7 @@ These rows came from fitting the Verilog-A model to the extracted core, planting
 Review of the plan after the specification
 ------------------------------------------
 
-A later review of the plan's section on the input node without thick oxide and the chopped mode gave rows D1 to D5, and a reading of the landed closed-loop response gave D6. Figures are from `signoff sim` runs on the extracted core at tt, ss and ff. The chopped mode (chop = 1) is not built yet, so D1, D2, D3 and D5 are open and stand in signoff/pending under chopped_mode.
+A later review of the plan's section on the input node without thick oxide and the chopped mode gave rows D1 to D5, a reading of the landed closed-loop response gave D6, and runs of a held reset gave D7. Figures are from `signoff sim` runs on the extracted core at tt, ss and ff. The chopped mode (chop = 1) is not built yet, so D1, D2, D3 and D5 are open and stand in signoff/pending under chopped_mode.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,8 @@ A later review of the plan's section on the input node without thick oxide and t
      - serious
      - The noise bench prints the differential output noise from 100 Hz to 20 kHz and to 10 MHz, and the project's row output_noise_excess holds their ratio to 3 dB. The nulling devices went from 0.7 um to 1.1 um and the Miller capacitors from 3 to 7.5 pF, with stage 2 at 0.6 uA (doc/failures.md, closed-loop shelf and output noise above the band at ss). f_high is 49.5, 50.3 and 48.0 kHz at tt, ss and ff.
      - noise.onoise_excess_db at every corner: 2.20, 2.86 and 1.19 dB at tt, ss and ff, from 291, 217 and 485 uV rms to 20 kHz and 375, 301 and 557 uV rms to 10 MHz. loop_dm.pm_reset_deg: 60.6, 55.0 and 63.9 deg. Both from the CI run at commit d2afcf3.
+   * - D7
+     - A held reset cycled at up to 1.1 V p-p, with a full-scale output or an overload.
+     - serious
+     - Stage 2 at 1.4 uA a side in reset.
+     - The reset bench's rows at every corner and at tt, 1.08 V, 0 C.

@@ -243,3 +243,25 @@ With the sink-free chain in place of the sinks, the in-band output noise fell at
 | 0.6 uA, pair 1.4 uA | 1.1 um | 7.5 pF | 55.0 | 2.86 | 70.84 |
 
 The last drawing is adopted, because it also brings the supply current under the 6 uA stretch row (doc/attempts/supply.md, attempt 4). The nulling-resistor target of the sizing script went from 1.8/gm5 to 1.6/gm5 to give 1.1 um at the lower gm5.
+
+## Relaxation cycle in reset
+
+With rst held, the amplifier broke into a differential relaxation cycle of 0.7 to 1.1 V p-p, and at release the outputs were left near the rails for milliseconds while the pseudo-resistors bled the charge off Cf. The reset bench (benches/reset.sp) shows it on the drawing with stage 2 at 0.6 uA: reset asserted 20 us into a 0.2 V differential input pulse cycled at 702 mV p-p at tt, every case cycled at 852 to 856 mV p-p at tt, 1.08 V, 0 C, and reset asserted at a peak of a 0.8 Vpp output or over the pulse cycled at 1104 mV p-p at ss (`signoff sim signoff/telota.toml reset --corner tt` and `--corner ss` at commit c6c783b). In reset each input node is fed from the opposite output through 1 MOhm, and that loop crosses over at 180 to 310 kHz (a scratch Tian deck in reset on the schematic core). Stage 2 charges Cc and the load from its 0.6 uA PMOS load, 0.6 uA over 8.5 pF or about 0.07 V/us, so a few tens of mV at the crossover already make it slew, the loop's lag grows with the amplitude and the cycle sustains itself. Its small-signal margin (pm_reset, 55 to 64 deg) does not show this.
+
+Stage 2 at a higher current throughout was tried first, on copies of the project (reset bench with the schematic core at ss and at tt, 1.08 V, 0 C; loop_dm and noise with the core redrawn, at ss). The first row is the CI run at commit d2afcf3.
+
+| Stage 2 | Nulling devices | Miller capacitors | Reset bench | pm_reset_deg, ss | onoise_excess_db, ss |
+|---|---|---|---|---|---|
+| 0.6 uA | 1.1 um | 7.5 pF | cycles | 55.0 | 2.86 |
+| 0.8 uA | 1.1 um | 7.5 pF | cycles at ss (865 mV p-p) | not run | not run |
+| 1.0 uA | 1.8 um | 7.5 pF | cycles at ss (936 mV p-p) | not run | not run |
+| 1.0 uA | 1.1 um | 7.5 pF | settles | 76.0 | 3.98 |
+| 1.0 uA | 1.5 um | 7.5 pF | not run | 53.3 | 2.99 |
+| 1.0 uA | 1.3 um | 9 pF | not run | 66.5 | 3.27 |
+| 1.2 uA | 1.1 um | 7.5 pF | settles | 81.5 | 4.49 |
+| 1.2 uA | 1.5 um | 7.5 pF | settles | 59.3 | 3.33 |
+| 1.2 uA | 1.5 um | 9 pF | not run | 62.0 | 3.21 |
+| 1.2 uA | 1.8 um | 7.5 pF | not run | no operating point | 2.87 |
+| 1.2 uA | 2.2 um | 7.5 pF | settles | 38.5 (scratch deck, schematic core) | not run |
+
+More stage-2 current moves the output pole up and so widens the shelf above the band, and a wider nulling device, which lowers the shelf, takes the reset-mode margin with it. Only 1.0 uA with 1.5 um nulling devices met both output_noise_excess and a 45 deg reset-mode margin at ss, with 0.01 dB to spare, and every size cost the supply stretch row. Stage 2 therefore keeps its 0.6 uA in normal operation, and while rst is high a further four M5 fingers and eight M6 units (0.8 uA a side) are switched in at the same current density, so d1 and the nulling resistance stay where they are. A first cut that switched in only the PMOS loads let d1 rise until M5 alone carried the extra current, which took gate drive from the nulling devices, and the reset-mode loop then crossed over at 1.9 MHz with 31.5 deg of margin at ff (scratch deck, schematic core). With both halves switched in, the reset bench settles at tt, ss and ff and at tt, 1.08 V, 0 C (at most 0.90 mV p-p while reset is held, back within 15 mV of vcm 0.39 us after release), pm_reset at ss went from 55.0 to 85.4 deg, and pm_dm (98.7 deg), noise_10k (70.84 nV/rtHz), the output noise excess (2.77 dB) and thd_1k (-68.1 dB) at ss, the supply current at tt (5.908 uA) and dc_gain at tt (71.12 dB) stayed where they were (`signoff sim signoff/telota.toml` with reset at tt, ss and ff, supply and olgain at tt, loop_dm, noise and thd at ss, on the circuit of commit 52562fb). A copy with a 0.6 uA boost also settled on the schematic core at ss at 1.32 V and 0 C, at sf, fs and ff at 1.08 V and 0 C, and at ss at 70 C. The core grew from 34,490 to 41,585 um2, most of it a fourth PMOS row.
