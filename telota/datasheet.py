@@ -23,7 +23,9 @@ PLOTS = (
     ("noise_density.png", "Input-referred noise density against frequency at tt (noise bench)."),
     ("loop_gain.png", "Differential and common-mode loop gain at tt (loop_dm and loop_cm benches)."),
     ("thd_spectrum.png", "Spectrum of the differential output with a 1 kHz sine of 0.8 Vpp at tt (thd bench)."),
-    ("startup.png", "Outputs after the supply ramp and after release from vdd at tt (startup bench)."),
+    ("startup.png", "Outputs at tt after a 10 us supply ramp with rst released 50 us after the ramp's start, and "
+                    "after release from vdd (startup bench). A 1 ms supply ramp with rst held until its end fails at ss, "
+                    "where the output common mode stays far above vcm for tens of milliseconds (README, results)."),
     ("telota_core.png", "Layout of telota_core, drawn by `make layout-png`."),
 )
 PINS = {
@@ -391,6 +393,14 @@ def supply_text(run):
             f"`signoff run {run.config}` at commit {run.commit})")
 
 
+def area_text(core):
+    """The README's core area, with the run it comes from."""
+    area = core.report["figures"].get("telota_core.area_um2")
+    if area is None:
+        raise ValueError("the core's report holds no telota_core.area_um2")
+    return f"The drawn core covers {area:,.0f} um2 (telota_core.area_um2, `signoff run {core.config}` at commit {core.commit})."
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m telota.datasheet", description=__doc__)
     parser.add_argument("--source", default=".", help="the checkout whose build/signoff holds the runs")
@@ -410,6 +420,7 @@ def main(argv=None):
         text = document(amplifier, core, block_currents, devices, Path(arguments.out).parent)
         results.write_between_markers(arguments.readme, results_text(amplifier) + "\n\n" + results_text(core))
         results.write_between_markers(arguments.readme, supply_text(amplifier), "supply")
+        results.write_between_markers(arguments.readme, area_text(core), "area")
         Path(arguments.out).write_text(text)
     except (KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -191,6 +191,20 @@ def test_supply_text_without_a_value_fails():
         datasheet.supply_text(supply_run({"supply_current": {"ss": [(6.1, "schematic")]}}))
 
 
+def test_area_text_names_its_run():
+    core = SimpleNamespace(report={"figures": {"telota_core.area_um2": 41585.2}},
+                           config="signoff/telota_core.toml", commit="abc1234")
+    assert datasheet.area_text(core) == ("The drawn core covers 41,585 um2 (telota_core.area_um2, "
+                                         "`signoff run signoff/telota_core.toml` at commit abc1234).")
+
+
+def test_area_text_without_the_figure_fails():
+    core = SimpleNamespace(report={"figures": {"telota_core.width_um": 168.8}},
+                           config="signoff/telota_core.toml", commit="abc1234")
+    with pytest.raises(ValueError, match="area_um2"):
+        datasheet.area_text(core)
+
+
 def test_named_markers(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text("draws\n<!-- supply start -->\nold\n<!-- supply end -->\nfrom 1.2 V\n")

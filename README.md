@@ -58,6 +58,8 @@ From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
 | Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | extracted | met |
 <!-- results end -->
 
+The start-up row comes from the startup bench, which ramps the supply from 0 V to its corner value in 10 us with rst released 50 us after the ramp's start, and runs once more with the outputs held at vdd until 20 us. A slower supply ramp can fail. At ss, a 1 ms ramp with the 100 nA reference ramped alongside and rst held until the ramp ends, or 50 us past it, leaves both outputs near 0.72 V and the input nodes about 10 mV above them, with the stage-1 tail within 15 mV of the supply, so the pair and with it the common-mode loop are starved. The output common mode then falls only at the pseudo-resistors' pA rate and is still 0.26 V above vcm 30 ms after a release 50 us past the ramp's end. With the reference at its full current from the start, the same ramp settles at vcm before release (copies of the startup bench at ss, `signoff sim signoff/telota.toml BENCH --corner ss`, on the circuit of commit 52562fb).
+
 Each input node is tied to the opposite output by a chain of ten pseudo-resistor elements that carries the whole gate current of its input device, so the input node needs no sink, no replica and no thick-oxide device. The input nodes therefore sit about 45 to 95 mV above the outputs, and every bench that settles the amplifier refuses a state in which the stage-1 tail keeps less than 100 mV (doc/attempts/input_node_chain.md). The Miller capacitors are 7.5 pF with 1.1 um nulling devices, which holds the output noise above the band to within 3 dB of the noise in it (doc/failures.md, closed-loop shelf). While rst is high, stage 2 runs at 1.4 uA a side, because the reset-mode loop crosses over at a few hundred kHz, where stage 2 at 0.6 uA slews too slowly and the loop would fall into a relaxation cycle (doc/failures.md, relaxation cycle in reset).
 
 ## Key parameters
@@ -115,10 +117,12 @@ Every drain and gate is brought up to Metal2 and goes on a vertical stub to its 
 
 | Figure (signoff/telota_core.toml) | Value |
 |---|---|
-| Area (telota_core.area_um2) | printed by the run, 30,227 um2 at this commit |
 | DRC, kit's deck | no errors |
 | LVS | match |
 | Planted fault pair_dummy_on_signal | caught by LVS |
+
+<!-- area start -->
+<!-- area end -->
 
 The kit's density rules run only on a cell marked as a finished tile (density = true), so they are not judged on the core. The latch-up rules LU.a and LU.b run and pass.
 

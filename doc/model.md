@@ -10,7 +10,7 @@ The differential input vid = V(ip) - V(in) plus the input-referred noise source 
 
 Each output sits at V(vcm) + Vod/2 or V(vcm) - Vod/2, passed through a smooth limit u / (1 + (u/U)^6)^(1/6), in which U is the distance from vcm to vout_max for a rising side and to vout_min for a falling one. The limit has unit slope at vcm and reaches the measured extremes asymptotically. The output common mode therefore follows vcm exactly, and the sense pins sp and sn draw no current.
 
-The model has no slew-rate limit. The core's tail current over Cc gives about 1 V/us, far above the slope of a 1 Vpp output at 20 kHz.
+The model has no slew-rate limit, so it does not show the core's slewing in large steps, overload or reset.
 
 Each input pin carries cin to vss and sources the gate current ig into its node. The pseudo-resistor chain carries that current to the output, so a model without ig would leave out the input-node shift of ig times the chain resistance, which sets the chain's small-signal resistance and so the lower band edge. The supply draws idd from vdd to vss, and vbp and vrz are left unloaded as the core's gates leave them. rst is a port only, because the model leaves out the stage-2 boost that the core switches in during reset, and the model bench holds it low.
 
