@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 SOURCE ?= .
 RUNS ?= build/signoff/telota
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup
+BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup reset
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_NAMES = $(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS))))
 CONFIG_TESTS = $(addprefix test-,$(CONFIG_NAMES))

@@ -214,7 +214,8 @@ def loop_cells():
 
 
 def without_tail(text):
-    """Deck text with the stage-1 tail's probes, prints and checks taken out."""
+    """Deck text with the stage-1 tail's probes, prints and checks, and every other line on a
+    net inside the core, taken out."""
     kept = []
     lines = iter(text.splitlines())
     for line in lines:
@@ -224,7 +225,7 @@ def without_tail(text):
                 if inner.strip() == "end":
                     break
             continue
-        if "x1_tail" in line or line.lower().startswith("* stage-1 tail"):
+        if "xdut.xcore.x" in line or line.lower().startswith("* stage-1 tail"):
             continue
         if words[:1] == ["print"]:
             line = " ".join(word for word in words if not word.startswith("tail_vds"))
@@ -237,8 +238,9 @@ def without_tail(text):
 def closed_body(data_name, tail=True):
     """benches/closed.sp after its title and include, writing the closed-loop response to data_name.
 
-    The model has no stage-1 tail, so with tail false the deck and its held-settle
-    includes lose the tail's checks, which the transistor run keeps."""
+    The model has no stage-1 tail and no nets inside it, so with tail false the deck and
+    its held-settle includes lose the tail's checks and the nodesets of the core's inner
+    nets, which the transistor run keeps."""
     lines = CLOSED.read_text().splitlines()[1:]
     body = []
     for line in lines:
@@ -257,8 +259,8 @@ def closed_body(data_name, tail=True):
         text = without_tail(text)
     if text.count(".endc") != 1 or "hold_release" not in text or "meas ac f_high_hz" not in text:
         raise BenchError("benches/closed.sp no longer has one control section with the held operating point and f_high_hz")
-    if not tail and ("x1_tail" in text or "tail_vds" in text):
-        raise BenchError("benches/closed.sp: a probe of the stage-1 tail is left in the model's deck")
+    if not tail and ("xdut.xcore.x" in text or "tail_vds" in text):
+        raise BenchError("benches/closed.sp: a probe of a net inside the core is left in the model's deck")
     return text.replace(".endc", f"wrdata {data_name} v(outp)-v(outn)\n.endc")
 
 

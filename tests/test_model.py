@@ -235,17 +235,22 @@ print vn_10 vn_10k
 """
 
 
-def test_verilog_a_model_has_its_parameters(tmp_path):
-    osdi = tmp_path / "telota_ota.osdi"
+def run_model_deck(folder, text):
+    """The figures that a deck printed, with the model compiled from model/telota_ota.va."""
+    osdi = folder / "telota_ota.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "telota_ota.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
-    (tmp_path / "probe.sp").write_text(PROBE)
-    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "HOME": str(tmp_path)})
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    (folder / "probe.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=folder, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "HOME": str(folder)})
     log = done.stdout + done.stderr
-    found = model.figures(log)
     assert model.log_errors(log) == [], log[-2000:]
+    return model.figures(log)
+
+
+def test_verilog_a_model_has_its_parameters(tmp_path):
+    found = run_model_deck(tmp_path, PROBE)
     assert found["gain_1"] == pytest.approx(3000, rel=1e-3)
     assert found["unity"] == pytest.approx(3000 * 40, rel=0.01)
     # ngspice reads the current into the source, so the model's gate current out of ip reads positive
@@ -259,11 +264,38 @@ def test_verilog_a_model_has_its_parameters(tmp_path):
     assert found["vn_10k"] == pytest.approx(50e-9 * math.sqrt(1.2), rel=1e-3)
 
 
+LOADED = """telota_ota with 1 kOhm from op to vcm
+.model ota telota_ota adm=3000 fp1=40 fp2=1e8 fz=1e12 vout_max=1.0 vout_min=0.1 rout={rout}
+Vdd vdd 0 1.2
+Vcm vcm 0 0.45
+Vp ip 0 0.45005
+Vn in 0 0.44995
+N1 ip in op on op on vcm vbp vrz 0 vdd 0 ota
+Rload op vcm 1k
+.control
+op
+let up_mv = 1000 * (v(op) - v(vcm))
+let down_mv = 1000 * (v(vcm) - v(on))
+print up_mv down_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("rout, loaded_mv", [(1e3, 75.0), (3e3, 37.5)])
+def test_output_resistance_divides_with_a_load(tmp_path, rout, loaded_mv):
+    found = run_model_deck(tmp_path, LOADED.format(rout=rout))
+    # 0.1 mV times 3000 is 300 mV differential, 150 mV a side; the unloaded side keeps it
+    assert found["down_mv"] == pytest.approx(150.0, rel=2e-3)
+    assert found["up_mv"] == pytest.approx(loaded_mv, rel=2e-3)
+
+
 def test_tail_checks_leave_the_model_deck_alone():
     transistors = model.closed_body("run.dat")
     behavioural = model.closed_body("run.dat", tail=False)
     assert "x1_tail" in transistors and "hold_release.inc" in transistors
     assert "x1_tail" not in behavioural and "tail_vds" not in behavioural
+    assert "rhold" in behavioural and "xdut.xcore.x2_" not in behavioural
     for kept in ("move_p_mv > 10", "drift_p_mv > 2", "not within 30 mV", "meas ac f_high_hz", "seeds_take.inc"):
         assert kept in behavioural
 
@@ -271,6 +303,11 @@ def test_tail_checks_leave_the_model_deck_alone():
 def test_without_tail_drops_the_whole_check():
     deck = "let a = 1\nif tail_vds < 0.1\n  echo \"Error: tail\"\nend\nprint a tail_vds_mv\nif a > 2\n  echo x\nend\n"
     assert model.without_tail(deck) == "let a = 1\nprint a\nif a > 2\n  echo x\nend\n"
+
+
+def test_without_tail_drops_the_core_nodesets():
+    deck = ".nodeset v(xdut.xp)=0.45\n.nodeset v(xdut.xcore.x2_g5p)=0 v(xdut.xcore.x2_g5n)=0\nop\n"
+    assert model.without_tail(deck) == ".nodeset v(xdut.xp)=0.45\nop\n"
 
 
 def test_node_voltages_leave_out_branches():

@@ -60,6 +60,8 @@ From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
 
 The start-up row comes from the startup bench, which ramps the supply from 0 V to its corner value in 10 us with rst released 50 us after the ramp's start, and runs once more with the outputs held at vdd until 20 us. A slower supply ramp can fail. At ss, a 1 ms ramp with the 100 nA reference ramped alongside and rst held until the ramp ends, or 50 us past it, leaves both outputs near 0.72 V and the input nodes about 10 mV above them, with the stage-1 tail within 15 mV of the supply, so the pair and with it the common-mode loop are starved. The output common mode then falls only at the pseudo-resistors' pA rate and is still 0.26 V above vcm 30 ms after a release 50 us past the ramp's end. With the reference at its full current from the start, the same ramp settles at vcm before release (copies of the startup bench at ss, `signoff sim signoff/telota.toml BENCH --corner ss`, on the circuit of commit 52562fb).
 
+The reset rows come from the reset bench, which ramps the supply and the 100 nA reference together in 1 us and feeds the sensor through 5 kOhm a side and vcm through 10 kOhm. It holds rst from power-up to 400 us, asserts it for 300 us at a positive peak of a 0.8 Vpp output (the sine ending at a zero crossing 50 us before release), and asserts it for 200 us from 20 us into an 80 us, 0.2 V differential input pulse. For each case it prints the differential peak-to-peak over the last 100 us of reset and the time from release until both outputs stay within 15 mV of vcm.
+
 Each input node is tied to the opposite output by a chain of ten pseudo-resistor elements that carries the whole gate current of its input device, so the input node needs no sink, no replica and no thick-oxide device. The input nodes therefore sit about 45 to 95 mV above the outputs, and every bench that settles the amplifier refuses a state in which the stage-1 tail keeps less than 100 mV (doc/attempts/input_node_chain.md). The Miller capacitors are 7.5 pF with 1.1 um nulling devices, which holds the output noise above the band to within 3 dB of the noise in it (doc/failures.md, closed-loop shelf). While rst is high, stage 2 runs at 1.4 uA a side, because the reset-mode loop crosses over at a few hundred kHz, where stage 2 at 0.6 uA slews too slowly and the loop would fall into a relaxation cycle (doc/failures.md, relaxation cycle in reset).
 
 ## Key parameters

@@ -265,3 +265,7 @@ Stage 2 at a higher current throughout was tried first, on copies of the project
 | 1.2 uA | 2.2 um | 7.5 pF | settles | 38.5 (scratch deck, schematic core) | not run |
 
 More stage-2 current moves the output pole up and so widens the shelf above the band, and a wider nulling device, which lowers the shelf, takes the reset-mode margin with it. Only 1.0 uA with 1.5 um nulling devices met both output_noise_excess and a 45 deg reset-mode margin at ss, with 0.01 dB to spare, and every size cost the supply stretch row. Stage 2 therefore keeps its 0.6 uA in normal operation, and while rst is high a further four M5 fingers and eight M6 units (0.8 uA a side) are switched in at the same current density, so d1 and the nulling resistance stay where they are. A first cut that switched in only the PMOS loads let d1 rise until M5 alone carried the extra current, which took gate drive from the nulling devices, and the reset-mode loop then crossed over at 1.9 MHz with 31.5 deg of margin at ff (scratch deck, schematic core). With both halves switched in, the reset bench settles at tt, ss and ff and at tt, 1.08 V, 0 C (at most 0.90 mV p-p while reset is held, back within 15 mV of vcm 0.39 us after release), pm_reset at ss went from 55.0 to 85.4 deg, and pm_dm (98.7 deg), noise_10k (70.84 nV/rtHz), the output noise excess (2.77 dB) and thd_1k (-68.1 dB) at ss, the supply current at tt (5.908 uA) and dc_gain at tt (71.12 dB) stayed where they were (`signoff sim signoff/telota.toml` with reset at tt, ss and ff, supply and olgain at tt, loop_dm, noise and thd at ss, on the circuit of commit 52562fb). A copy with a 0.6 uA boost also settled on the schematic core at ss at 1.32 V and 0 C, at sf, fs and ff at 1.08 V and 0 C, and at ss at 70 C. The core grew from 34,490 to 41,585 um2, most of it a fourth PMOS row.
+
+## Model bench over its time limit
+
+The model bench ran past the sign-off's 30-minute limit at tt in the CI run at commit a76cb47, and the model's closed loop alone took 27 minutes against 14 for the transistor loop (`signoff sim signoff/telota.toml model --corner tt`). The model's output was a voltage source, so the 1 Ohm hold of benches/hold.inc did not hold it: the model's loop stayed closed through the 500 ms held settle, which took three times the Newton iterations of a held model (a 50 ms copy of the deck, 67,837 against 20,159). Its inner nodes were held by 1 S, which puts 0.8 F on the dominant pole, and a transient then needed over twice the Newton iterations per step (a 5 ms copy, 17,668 against 7,254 at 1 uS). The model now drives each output through rout = 1 kOhm, which with the 1 pF load adds a pole at 160 MHz, and holds its inner nodes by 1 uS. The model's closed loop now takes 6 minutes and the bench 14, with bw_err_pct at 0.67 % against 0.64 % before (same command, on the circuit of commit 52562fb).
