@@ -353,14 +353,15 @@ Vdiff d 0 0
 Bip ip 0 v = v(vcm) + v(d) / 2
 Bin in 0 v = v(vcm) - v(d) / 2
 
-* the sweep starts with op low and on high, where Newton otherwise meets a singular
-* matrix at the DDA's resistor bars on some drawings
-.nodeset v(op)=0 v(on)={{vdd}}
+* one half of the sweep, from the end at {end} V in to zero: the first point starts from
+* its saturated outputs, and the sweep never crosses the high-gain region, past which
+* Newton met a singular matrix at the DDA's resistor bars at ss and ff
+.nodeset v(op)={op_start} v(on)={on_start}
 .options itl1=3000
 
 .control
-dc vdiff -0.3 0.3 0.005
-wrdata core_swing.dat v(op) v(on)
+dc vdiff {end} 0 {step}
+wrdata {data} v(op) v(on)
 .endc
 
 .end
@@ -442,8 +443,12 @@ def fit_core(folder, header, netlist):
     inside = (noise[:, 0] >= NOISE_LOW_HZ) & (noise[:, 0] <= NOISE_HIGH_HZ)
     fitted["vn_white"], fitted["f_corner"] = fit_noise(noise[inside, 0], (noise[inside, 1] / gain[inside]) ** 2)
 
-    run_deck(folder, "swing", SWING_DECK.format(header=header, netlist=netlist))
-    fitted["vout_max"], fitted["vout_min"] = output_swing(read_wrdata(folder / "core_swing.dat", columns=4))
+    halves = []
+    for name, end, op_start, on_start in (("swing_low", -0.3, "0", "{vdd}"), ("swing_high", 0.3, "{vdd}", "0")):
+        run_deck(folder, name, SWING_DECK.format(header=header, netlist=netlist, end=end, step=-end / 60,
+                                                 op_start=op_start, on_start=on_start, data=f"{name}.dat"))
+        halves.append(read_wrdata(folder / f"{name}.dat", columns=4))
+    fitted["vout_max"], fitted["vout_min"] = output_swing(np.vstack(halves))
     return fitted
 
 

@@ -269,3 +269,7 @@ More stage-2 current moves the output pole up and so widens the shelf above the 
 ## Model bench over its time limit
 
 The model bench ran past the sign-off's 30-minute limit at tt in the CI run at commit a76cb47, and the model's closed loop alone took 27 minutes against 14 for the transistor loop (`signoff sim signoff/telota.toml model --corner tt`). The model's output was a voltage source, so the 1 Ohm hold of benches/hold.inc did not hold it: the model's loop stayed closed through the 500 ms held settle, which took three times the Newton iterations of a held model (a 50 ms copy of the deck, 67,837 against 20,159). Its inner nodes were held by 1 S, which puts 0.8 F on the dominant pole, and a transient then needed over twice the Newton iterations per step (a 5 ms copy, 17,668 against 7,254 at 1 uS). The model now drives each output through rout = 1 kOhm, which with the 1 pF load adds a pole at 160 MHz, and holds its inner nodes by 1 uS. The model's closed loop now takes 6 minutes and the bench 14, with bw_err_pct at 0.67 % against 0.64 % before (same command, on the circuit of commit 52562fb).
+
+## Swing sweep of the model fit at ss and ff
+
+The model bench failed at ss and ff in the CI run at commit c7861c0: the fit's open-loop swing sweep from -0.3 to +0.3 V met a singular matrix at a node of the DDA's resistor bars at +0.065 to +0.09 V, after the outputs had crossed over, and ngspice fell back to a transient op for that point. The same sweep run downward from +0.3 V met it at -0.135 V. Each half swept from its own end in to zero, with nodesets of its saturated outputs, ran without a warning at tt, ss and ff, and at tt gave the same vout_max and vout_min to six digits (copies of the fit deck on the netlists of that run). The fit now runs the two halves.

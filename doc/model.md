@@ -27,7 +27,7 @@ Each input pin carries cin to vss and sources the gate current ig into its node.
 | ig | A | gate current out of each input pin | DC current of the servo inductors |
 | vn_white | V/rtHz | white input-referred noise density | .noise, 10 Hz to 20 kHz |
 | f_corner | Hz | flicker corner, S = vn_white^2 (1 + f_corner / f) | same fit |
-| vout_max, vout_min | V | highest and lowest output of either side | open-loop DC sweep of +-0.3 V |
+| vout_max, vout_min | V | highest and lowest output of either side | open-loop DC sweeps from -0.3 V and from +0.3 V in to zero |
 | idd | A | supply current of the core | operating point |
 | rout | Ohm | output resistance of each side | fixed at 1 kOhm: with the 1 pF load a pole at 160 MHz, so the fit stands, while the 1 Ohm hold of the benches holds the output |
 
@@ -35,7 +35,7 @@ The second pole and the zero are effective values. The core's nulling resistor p
 
 ## Model bench
 
-The model bench (`python3 -m telota.model`) runs at each corner on the netlist that the sign-off supplies, with telota_core extracted. It fits the core and its bias alone, loaded as in the amplifier with 1 pF, the 30 fF wire estimate and Cf on each output, with the DC servo of the olgain bench. On some drawings of the core Newton from zero misses that operating point, and the transient op that ngspice falls back to leaves the servo unsettled, so the fit deck sets nodesets of vcm on the four ports, the swing sweep sets nodesets for its first point (op low, on high), and both give Newton 3000 iterations. It then runs the deck of benches/closed.sp twice, once with the transistor core and once with the model, and takes the upper -3 dB frequency of each from its response. Both closed loops come from the same held operating point and the same drift check as the closed bench, and any error line of either run fails the bench. The model has no stage-1 tail and no nets inside it, so its run drops the closed bench's checks of the tail's drain-source voltage and the nodesets of the stage-2 boost's gate nets, and the transistor run keeps them.
+The model bench (`python3 -m telota.model`) runs at each corner on the netlist that the sign-off supplies, with telota_core extracted. It fits the core and its bias alone, loaded as in the amplifier with 1 pF, the 30 fF wire estimate and Cf on each output, with the DC servo of the olgain bench. On some drawings of the core Newton from zero misses that operating point, and the transient op that ngspice falls back to leaves the servo unsettled, so the fit deck sets nodesets of vcm on the four ports and gives Newton 3000 iterations. The swing runs as two sweeps, each from one end (-0.3 or +0.3 V) in to zero with nodesets of its saturated outputs, because a sweep that crossed the high-gain region met a singular matrix at the DDA's resistor bars on the far side at ss and ff. It then runs the deck of benches/closed.sp twice, once with the transistor core and once with the model, and takes the upper -3 dB frequency of each from its response. Both closed loops come from the same held operating point and the same drift check as the closed bench, and any error line of either run fails the bench. The model has no stage-1 tail and no nets inside it, so its run drops the closed bench's checks of the tail's drain-source voltage and the nodesets of the stage-2 boost's gate nets, and the transistor run keeps them.
 
 | Figure | Meaning |
 |---|---|
