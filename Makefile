@@ -8,7 +8,10 @@ ISPEC_CORNERS = tt ss ff
 PDK_ROOT ?= /opt/pdk
 SOURCE ?= .
 RUNS ?= build/signoff/telota
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes a module to the temporary folder under a fixed name and
+# removes it after loading, so two checkouts drawing at once (the sign-off builds each planted
+# fault's copy side by side) race for that file. Each checkout gets its own folder.
+KLAYOUT = mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES = supply olgain loop_dm loop_cm noise thd closed mismatch startup reset
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIG_NAMES = $(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS))))

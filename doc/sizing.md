@@ -52,7 +52,7 @@ One device in cir/ departs from what the targets give at tt, and tests/test_size
 
 ## Device table
 
-`make devices` runs the closed bench at tt on the schematic through `signoff sim`, then reruns its deck whole with one more operating point at its end, which Newton reaches from the same held state, and prints the operating point of every transistor of stage 1, stage 2 and the DDA. The run is refused unless both outputs lie within 30 mV of vcm and the outputs and input-node shift agree with the bench's own within 1 mV. The table goes to doc/devices_tt.csv.
+`make devices` runs the closed bench at tt on the schematic through `signoff sim`, then reruns its deck whole with one more operating point at its end, which Newton reaches from the same held state, and prints the operating point of every transistor of stage 1, stage 2 and the DDA. The run is refused unless both outputs lie within 30 mV of vcm and the outputs and input-node shift agree with the bench's own within 1 mV. The table goes to doc/devices_tt.csv. The script stops on the present benches: the closed bench's tail check and the held settle's nodesets name the extracted core's flat nets (xdut.xcore.x1_tail, xdut.xcore.x2_gxp), which a run on the schematic does not have, so ngspice refuses the deck. The table it last wrote was of the 6 pF drawing, before the 7.5 pF Miller capacitors and the reset boost, so it is withdrawn and the datasheet leaves the device table out.
 
 | Column | Contents |
 |---|---|
