@@ -112,22 +112,22 @@ The first amplifier that met its typical rows was read and probed. Each row give
      - The mismatch bench read samples from the transient fallback.
      - serious
      - The mismatch bench releases reset at 50 us, settles for 600 ms with reltol 1e-4 and refuses a sample whose last 50 ms drift by more than 0.1 mV, or whose stage-1 tail keeps under 100 mV. At 400 ms three samples still drifted by 0.11 to 0.12 mV differentially. With the sink-free chains the chains' drops jittered by about 0.15 mV peak to peak around their settled value with the 200 us step, and one sample in 30 was refused (doc/failures.md, differential wander). The step is now held to 50 us.
-     - mismatch.cm_err_mv over 30 samples, every one settled: worst 11.14 mV (sample 14) in the CI run at commit d2afcf3.
+     - mismatch.cm_err_mv over 30 samples, every one settled: worst 14.72 mV (sample 23) in the CI run at commit e05725e.
    * - C4
      - Noise at ff was 119 nV/rtHz, with 39 from the DDA's reference drains in d1.
      - serious
      - The reference drains go to vss, and a small tail bypass on vcm breaks the outputs-at-vdd state instead. The pair runs at 1.4 uA as 45u/1.5u, which has less gate current per um2 than 45u/2.2u.
-     - noise.vn_10k_nv: 78.0 at tt, 70.8 at ss and 94.8 at ff in the CI run at commit d2afcf3, with each group's share printed by the bench (doc/attempts/noise_10k.md for the sink design).
+     - noise.vn_10k_nv: 78.0 at tt, 70.8 at ss and 94.8 at ff in the CI run at commit e05725e, with each group's share printed by the bench (doc/attempts/noise_10k.md for the sink design).
    * - C5
      - The common-mode loop crossed over on a shelf at ff (55.9 deg).
      - serious
      - The DDA's degeneration, tails and cmc diode were chosen for pm_cm and cm_error together: four-unit tails of 0.4 uA, 80u/1u devices, 0.78 MOhm of rhigh at tt and a four-finger cmc diode (doc/failures.md, common-mode error from the DDA).
-     - loop_cm.pm_deg at every corner (107.0 deg at ff in the CI run at commit d2afcf3) and mismatch.cm_err_mv over 30 samples.
+     - loop_cm.pm_deg at every corner (105.7 deg at ff in the CI run at commit e05725e) and mismatch.cm_err_mv over 30 samples.
    * - C6
      - Reset-mode margin of 34.7 deg at ff.
      - serious
      - A 1 MOhm rhigh in series with the reset switch, so that the feedback factor returns to Cf/(Cin+Cf) above 800 kHz. The dummy switch and its driver went with it, and the start-up rows still hold.
-     - loop_dm.pm_reset_deg: 60.6 deg at tt, 55.0 at ss and 63.9 at ff on the extracted core in the CI run at commit d2afcf3, with the 7.5 pF Miller capacitors.
+     - loop_dm.pm_reset_deg: 89.7 deg at tt, 85.4 at ss and 86.5 at ff on the extracted core in the CI run at commit e05725e, with the 7.5 pF Miller capacitors and the reset boost of D7.
    * - C7
      - sg13_hv_nmos in the bias and the pseudo-resistor.
      - serious
@@ -241,8 +241,8 @@ A later review of the plan's section on the input node without thick oxide and t
    * - D6
      - The closed-loop gain fell from 20 dB to a shelf near 13 dB from about 300 kHz to 2 MHz at every corner, because the loop gain flattened near -3 dB above the nulling zero. The 1 pF sampler on each output folds that band into its own.
      - serious
-     - The noise bench prints the differential output noise from 100 Hz to 20 kHz and to 10 MHz, and the project's row output_noise_excess holds their ratio to 3 dB. The nulling devices went from 0.7 um to 1.1 um and the Miller capacitors from 3 to 7.5 pF, with stage 2 at 0.6 uA (doc/failures.md, closed-loop shelf and output noise above the band at ss). f_high is 49.5, 50.3 and 48.0 kHz at tt, ss and ff.
-     - noise.onoise_excess_db at every corner: 2.20, 2.86 and 1.19 dB at tt, ss and ff, from 291, 217 and 485 uV rms to 20 kHz and 375, 301 and 557 uV rms to 10 MHz. loop_dm.pm_reset_deg: 60.6, 55.0 and 63.9 deg. Both from the CI run at commit d2afcf3.
+     - The noise bench prints the differential output noise from 100 Hz to 20 kHz and to 10 MHz, and the project's row output_noise_excess holds their ratio to 3 dB. The nulling devices went from 0.7 um to 1.1 um and the Miller capacitors from 3 to 7.5 pF, with stage 2 at 0.6 uA (doc/failures.md, closed-loop shelf and output noise above the band at ss). f_high is 49.6, 50.5 and 48.2 kHz at tt, ss and ff.
+     - noise.onoise_excess_db at every corner: 2.13, 2.77 and 1.13 dB at tt, ss and ff, from 291, 217 and 485 uV rms to 20 kHz and 371, 298 and 553 uV rms to 10 MHz. loop_dm.pm_reset_deg: 89.7, 85.4 and 86.5 deg. Both from the CI run at commit e05725e.
    * - D7
      - A held reset cycled at up to 1.1 V p-p, with a full-scale output or an overload.
      - serious

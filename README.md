@@ -2,7 +2,7 @@
 
 telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor chip on IHP SG13G2. It gives a gain of 10 from 100 Hz to 20 kHz and draws
 <!-- supply start -->
-5.91 uA at tt (supply bench, `signoff run signoff/telota.toml` at commit d2afcf3)
+5.91 uA at tt (supply bench, `signoff run signoff/telota.toml` at commit e05725e)
 <!-- supply end -->
 from 1.2 V. The input capacitors (2 pF) couple the sensor into the virtual-ground nodes of a two-stage Miller OTA, and the feedback capacitors (200 fF) set the gain. A series MOS pseudo-resistor across each feedback capacitor holds the DC level of the input nodes, and a reset switch shorts it at start-up.
 
@@ -28,34 +28,38 @@ Microwatt fully differential OTAs usually sense their output common mode with re
 The table below is written by `make datasheet` (telota/datasheet.py) from the spec/values.csv and report.json of the last `signoff run` of each configuration, so no figure in it is typed. The same script writes doc/datasheet.md, which adds the key parameters, pins, supply current by block, area, device table and plots. The typical corner is tt (1.2 V, 27 C), the slow one ss (1.08 V, 0 C), the fast one ff (1.32 V, 70 C). The margin is the distance of the worst value from the limit, negative where the row is missed. The Netlist column says what the sign-off simulated: "extracted" is the core alone from its layout, and "telota_core extracted, rest schematic" marks the amplifier's rows, whose pseudo-resistors and bias stay schematic. The Status column is the report's own. A row with an empty cell gave no value there, and every row marked pending stands in signoff/pending with its reason.
 
 <!-- results start -->
-From `signoff run signoff/telota.toml` at commit d2afcf3, verdict PASS.
+From `signoff run signoff/telota.toml` at commit e05725e, verdict OPEN.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current into vdd, 1.2 V, 27 C, typical, transistors | at most 10 uA | 5.907 uA |  |  | +4.09 uA | telota_core extracted, rest schematic | met |
-| Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | telota_core extracted, rest schematic | met |
-| Differential loop phase margin, closed-loop amplifier | at least 55 deg | 100.5 deg | 98.9 deg | 101.2 deg | +43.9 deg | telota_core extracted, rest schematic | met |
-| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 101.6 deg | 97.6 deg | 107 deg | +47.6 deg | telota_core extracted, rest schematic | met |
-| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78 nV/rtHz | 70.84 nV/rtHz | 94.76 nV/rtHz | +5.24 nV/rtHz | telota_core extracted, rest schematic | met |
-| THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -74.15 dB | -68.1 dB | -79.79 dB | +8.1 dB | telota_core extracted, rest schematic | met |
-| Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 11.14 mV (30 samples) |  |  | +3.86 mV | telota_core extracted, rest schematic | met |
-| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.46 dB | telota_core extracted, rest schematic | met |
-| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors | at least 19.5, at most 20.5 dB | 19.96 dB | 19.97 dB | 19.94 dB | +0.444 dB | telota_core extracted, rest schematic | met |
-| Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 52.57 Hz | 47.09 Hz | 68.31 Hz | +31.7 Hz | telota_core extracted, rest schematic | met |
-| Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 4.945e+04 Hz | 5.034e+04 Hz | 4.802e+04 Hz | +2.8e+04 Hz | telota_core extracted, rest schematic | met |
-| Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 63.61 us | 93.75 us | 31.76 us | +106 us | telota_core extracted, rest schematic | met |
-| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.6508 % | 0.01672 % | 0.3 % | +9.35 % | telota_core extracted, rest schematic | met |
-| Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 14.68 mV (30 samples) |  |  | -4.68 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
-| Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 5.907 uA |  |  | +0.0933 uA | telota_core extracted, rest schematic | met on the schematic (stretch) |
+| Supply current into vdd, 1.2 V, 27 C, typical, transistors | at most 10 uA | 5.908 uA |  |  | +4.09 uA | telota_core extracted, rest schematic | met |
+| Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 71.12 dB | 71.86 dB | 69.68 dB | +7.68 dB | telota_core extracted, rest schematic | met |
+| Differential loop phase margin, closed-loop amplifier | at least 55 deg | 100.3 deg | 98.73 deg | 100.6 deg | +43.7 deg | telota_core extracted, rest schematic | met |
+| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 101.4 deg | 97.53 deg | 105.7 deg | +47.5 deg | telota_core extracted, rest schematic | met |
+| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78 nV/rtHz | 70.84 nV/rtHz | 94.79 nV/rtHz | +5.21 nV/rtHz | telota_core extracted, rest schematic | met |
+| THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -74.14 dB | -68.11 dB | -79.51 dB | +8.11 dB | telota_core extracted, rest schematic | met |
+| Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 14.72 mV (30 samples) |  |  | +0.277 mV | telota_core extracted, rest schematic | met |
+| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.459 dB | telota_core extracted, rest schematic | met |
+| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors | at least 19.5, at most 20.5 dB | 19.96 dB | 19.97 dB | 19.94 dB | +0.443 dB | telota_core extracted, rest schematic | met |
+| Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 52.58 Hz | 47.09 Hz | 68.26 Hz | +31.7 Hz | telota_core extracted, rest schematic | met |
+| Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 4.961e+04 Hz | 5.049e+04 Hz | 4.824e+04 Hz | +2.82e+04 Hz | telota_core extracted, rest schematic | met |
+| Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 50.38 us | 50.32 us | 50.43 us | +150 us | telota_core extracted, rest schematic | met |
+| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.6736 % | 0.01094 % | 0.3109 % | +9.33 % | telota_core extracted, rest schematic | met |
+| Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 14.23 mV (30 samples) |  |  | -4.23 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
+| Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 5.908 uA |  |  | +0.0916 uA | telota_core extracted, rest schematic | met on the schematic (stretch) |
 | Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -79.48 dB | +13.5 dB | telota_core extracted, rest schematic | met |
-| Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 0.9704 mV | 2.358 mV | 0.0351 mV | +12.6 mV | telota_core extracted, rest schematic | met |
-| Differential output noise from 100 Hz to 10 MHz over that from 100 Hz to 20 kHz | at most 3 dB | 2.204 dB | 2.856 dB | 1.19 dB | +0.144 dB | telota_core extracted, rest schematic | met |
+| Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 1.01 mV | 2.352 mV | 0.7519 mV | +12.6 mV | telota_core extracted, rest schematic | met |
+| Differential output noise from 100 Hz to 10 MHz over that from 100 Hz to 20 kHz | at most 3 dB | 2.125 dB | 2.769 dB | 1.129 dB | +0.231 dB | telota_core extracted, rest schematic | met |
+| Differential output peak-to-peak over the last 100 us of a held reset | at most 30 mV | 0.5953 mV | 0.9012 mV | 0.3506 mV | +29.1 mV | telota_core extracted, rest schematic | met |
+| Differential output peak-to-peak over the last 100 us of a held reset, typical process at 1.08 V and 0 C | at most 30 mV | 0.6376 mV |  |  | +29.4 mV | telota_core extracted, rest schematic | met |
+| Time from the release of a held reset until both outputs stay within 15 mV of 0.45 V | at most 200 us | 0.3781 us | 0.3114 us | 0.3906 us | +200 us | telota_core extracted, rest schematic | met |
+| Time from the release of a held reset until both outputs stay within 15 mV of 0.45 V, typical process at 1.08 V and 0 C | at most 200 us | 0.3341 us |  |  | +200 us | telota_core extracted, rest schematic | met |
 
-From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
+From `signoff run signoff/telota_core.toml` at commit e05725e, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | extracted | met |
+| Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 71.12 dB | 71.86 dB | 69.68 dB | +7.68 dB | extracted | met |
 <!-- results end -->
 
 The start-up row comes from the startup bench, which ramps the supply from 0 V to its corner value in 10 us with rst released 50 us after the ramp's start, and runs once more with the outputs held at vdd until 20 us. A slower supply ramp can fail. At ss, a 1 ms ramp with the 100 nA reference ramped alongside and rst held until the ramp ends, or 50 us past it, leaves both outputs near 0.72 V and the input nodes about 10 mV above them, with the stage-1 tail within 15 mV of the supply, so the pair and with it the common-mode loop are starved. The output common mode then falls only at the pseudo-resistors' pA rate and is still 0.26 V above vcm 30 ms after a release 50 us past the ramp's end. With the reference at its full current from the start, the same ramp settles at vcm before release (copies of the startup bench at ss, `signoff sim signoff/telota.toml BENCH --corner ss`, on the circuit of commit 52562fb).
@@ -124,6 +128,7 @@ Every drain and gate is brought up to Metal2 and goes on a vertical stub to its 
 | Planted fault pair_dummy_on_signal | caught by LVS |
 
 <!-- area start -->
+The drawn core covers 41,585 um2 (telota_core.area_um2, `signoff run signoff/telota_core.toml` at commit e05725e).
 <!-- area end -->
 
 The kit's density rules run only on a cell marked as a finished tile (density = true), so they are not judged on the core. The latch-up rules LU.a and LU.b run and pass.
@@ -167,11 +172,11 @@ Each fault is a patch in tests/faults that the sign-off applies to a copy of the
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| cmfb_polarity | the DDA's sense and reference inputs exchanged, so the common-mode loop turns positive | pm_cm (loop_cm) |
+| cmfb_polarity | the DDA's sense and reference inputs exchanged, so the common-mode loop turns positive | pm_cm (loop_cm) at tt and ff; open at ss (signoff/pending) |
 | miller_cap_area | both Miller capacitors drawn with 20 um sides (0.6 pF, a twelfth of their area), which moves the model's fitted poles | pm_cm (loop_cm) |
 | pair_dummy_on_signal | the last dummy of the input pair wired as a finger of XM1p | LVS of telota_core |
 
-On a patched copy at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --corner tt` gave pm_cm = -66.5 deg under cmfb_polarity (115.1 deg without it). miller_cap_area is the Miller-node fault whose core the model bench still fits, and doc/failures.md gives its model figures with and without it at every corner.
+On a patched copy at commit 1f66fa0, `signoff sim signoff/telota.toml loop_cm --corner tt` gave pm_cm = -66.5 deg under cmfb_polarity (115.1 deg without it). In the CI run at commit c7861c0 the fault gave pm_cm = -80.1 deg at tt and -75.9 deg at ff, while at ss its Newton release from the held state ended in NaN, so the row had no value there and the sign-off counts no catch; signoff/pending lists it. miller_cap_area is the Miller-node fault whose core the model bench still fits, and doc/failures.md gives its model figures with and without it at every corner.
 
 ## Documents
 

@@ -4,7 +4,7 @@
 
 telota is a fully differential, capacitively coupled amplifier for a low-power capacitive or piezoresistive sensor on IHP SG13G2. Its input capacitors couple the sensor into the virtual-ground nodes of a two-stage Miller OTA whose output common mode is held by a differential-difference amplifier, and the feedback capacitors set a gain of 10.
 
-This edition is written by `make datasheet` (telota/datasheet.py) from `signoff run signoff/telota.toml` at commit d2afcf3, verdict PASS and from `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS. The plots are drawn by `make plots` (telota/plots.py), and each names the run that drew it at its foot.
+This edition is written by `make datasheet` (telota/datasheet.py) from `signoff run signoff/telota.toml` at commit e05725e, verdict OPEN and from `signoff run signoff/telota_core.toml` at commit e05725e, verdict PASS. The plots are drawn by `make plots` (telota/plots.py), and each names the run that drew it at its foot.
 
 ## Key parameters
 
@@ -15,10 +15,10 @@ This edition is written by `make datasheet` (telota/datasheet.py) from `signoff 
 | Input and output common mode | 0.45 V (vcm) |
 | Bias reference | 100 nA into iref |
 | Closed-loop gain at 1 kHz, tt | 19.96 dB |
-| Band at tt | 52.6 Hz to 49.5 kHz |
+| Band at tt | 52.6 Hz to 49.6 kHz |
 | Supply current at tt | 5.91 uA |
 | Noise at 10 kHz, tt | 78 nV/rtHz |
-| Core area | 34,490 um2 |
+| Core area | 41,585 um2 |
 
 ## Results
 
@@ -26,36 +26,40 @@ Every row of the two configurations is listed with its worst value at each corne
 
 The amplifier's benches simulate telota_core from its extracted layout, with capacitance only, and the pseudo-resistors and bias from their schematics.
 
-From `signoff run signoff/telota.toml` at commit d2afcf3, verdict PASS.
+From `signoff run signoff/telota.toml` at commit e05725e, verdict OPEN.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current into vdd, 1.2 V, 27 C, typical, transistors | at most 10 uA | 5.907 uA |  |  | +4.09 uA | telota_core extracted, rest schematic | met |
-| Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | telota_core extracted, rest schematic | met |
-| Differential loop phase margin, closed-loop amplifier | at least 55 deg | 100.5 deg | 98.9 deg | 101.2 deg | +43.9 deg | telota_core extracted, rest schematic | met |
-| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 101.6 deg | 97.6 deg | 107 deg | +47.6 deg | telota_core extracted, rest schematic | met |
-| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78 nV/rtHz | 70.84 nV/rtHz | 94.76 nV/rtHz | +5.24 nV/rtHz | telota_core extracted, rest schematic | met |
-| THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -74.15 dB | -68.1 dB | -79.79 dB | +8.1 dB | telota_core extracted, rest schematic | met |
-| Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 11.14 mV (30 samples) |  |  | +3.86 mV | telota_core extracted, rest schematic | met |
-| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.46 dB | telota_core extracted, rest schematic | met |
-| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors | at least 19.5, at most 20.5 dB | 19.96 dB | 19.97 dB | 19.94 dB | +0.444 dB | telota_core extracted, rest schematic | met |
-| Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 52.57 Hz | 47.09 Hz | 68.31 Hz | +31.7 Hz | telota_core extracted, rest schematic | met |
-| Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 4.945e+04 Hz | 5.034e+04 Hz | 4.802e+04 Hz | +2.8e+04 Hz | telota_core extracted, rest schematic | met |
-| Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 63.61 us | 93.75 us | 31.76 us | +106 us | telota_core extracted, rest schematic | met |
-| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.6508 % | 0.01672 % | 0.3 % | +9.35 % | telota_core extracted, rest schematic | met |
-| Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 14.68 mV (30 samples) |  |  | -4.68 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
-| Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 5.907 uA |  |  | +0.0933 uA | telota_core extracted, rest schematic | met on the schematic (stretch) |
+| Supply current into vdd, 1.2 V, 27 C, typical, transistors | at most 10 uA | 5.908 uA |  |  | +4.09 uA | telota_core extracted, rest schematic | met |
+| Open-loop differential DC gain of the OTA core with CMFB | at least 62 dB | 71.12 dB | 71.86 dB | 69.68 dB | +7.68 dB | telota_core extracted, rest schematic | met |
+| Differential loop phase margin, closed-loop amplifier | at least 55 deg | 100.3 deg | 98.73 deg | 100.6 deg | +43.7 deg | telota_core extracted, rest schematic | met |
+| Common-mode loop phase margin, closed-loop amplifier | at least 50 deg | 101.4 deg | 97.53 deg | 105.7 deg | +47.5 deg | telota_core extracted, rest schematic | met |
+| Input-referred noise density at 10 kHz, from .noise | at most 100 nV/rtHz | 78 nV/rtHz | 70.84 nV/rtHz | 94.79 nV/rtHz | +5.21 nV/rtHz | telota_core extracted, rest schematic | met |
+| THD at 1 kHz, 0.8 Vpp differential output, transistors | at most -60 dB | -74.14 dB | -68.11 dB | -79.51 dB | +8.11 dB | telota_core extracted, rest schematic | met |
+| Output common-mode error against 0.45 V, worst of 30 mismatch samples, untrimmed | at most 15 mV | 14.72 mV (30 samples) |  |  | +0.277 mV | telota_core extracted, rest schematic | met |
+| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors, typical | at least 19.5, at most 20.5 dB | 19.96 dB |  |  | +0.459 dB | telota_core extracted, rest schematic | met |
+| Closed-loop gain of a 1 kHz sine, 0.8 Vpp differential output, transistors | at least 19.5, at most 20.5 dB | 19.96 dB | 19.97 dB | 19.94 dB | +0.443 dB | telota_core extracted, rest schematic | met |
+| Lower -3 dB frequency of the closed-loop gain | at most 100 Hz | 52.58 Hz | 47.09 Hz | 68.26 Hz | +31.7 Hz | telota_core extracted, rest schematic | met |
+| Upper -3 dB frequency of the closed-loop gain | at least 20000 Hz | 4.961e+04 Hz | 5.049e+04 Hz | 4.824e+04 Hz | +2.82e+04 Hz | telota_core extracted, rest schematic | met |
+| Time from the supply ramp's start until both outputs stay within 15 mV of 0.45 V | at most 200 us | 50.38 us | 50.32 us | 50.43 us | +150 us | telota_core extracted, rest schematic | met |
+| Closed-loop -3 dB bandwidth, Verilog-A model against transistors, error | at most 10 % | 0.6736 % | 0.01094 % | 0.3109 % | +9.33 % | telota_core extracted, rest schematic | met |
+| Untrimmed differential output offset, worst of 30 mismatch samples | at most 10 mV | 14.23 mV (30 samples) |  |  | -4.23 mV | telota_core extracted, rest schematic | missed on the schematic (stretch) |
+| Supply current into vdd, 1.2 V, 27 C, typical, transistors (stretch) | at most 6 uA | 5.908 uA |  |  | +0.0916 uA | telota_core extracted, rest schematic | met on the schematic (stretch) |
 | Output third harmonic from the pseudo-resistor alone, 0.2 V at 1 kHz across it | at most -66 dB |  |  | -79.48 dB | +13.5 dB | telota_core extracted, rest schematic | met |
-| Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 0.9704 mV | 2.358 mV | 0.0351 mV | +12.6 mV | telota_core extracted, rest schematic | met |
-| Differential output noise from 100 Hz to 10 MHz over that from 100 Hz to 20 kHz | at most 3 dB | 2.204 dB | 2.856 dB | 1.19 dB | +0.144 dB | telota_core extracted, rest schematic | met |
+| Output common-mode error against 0.45 V, nominal devices, settled after reset | at most 15 mV | 1.01 mV | 2.352 mV | 0.7519 mV | +12.6 mV | telota_core extracted, rest schematic | met |
+| Differential output noise from 100 Hz to 10 MHz over that from 100 Hz to 20 kHz | at most 3 dB | 2.125 dB | 2.769 dB | 1.129 dB | +0.231 dB | telota_core extracted, rest schematic | met |
+| Differential output peak-to-peak over the last 100 us of a held reset | at most 30 mV | 0.5953 mV | 0.9012 mV | 0.3506 mV | +29.1 mV | telota_core extracted, rest schematic | met |
+| Differential output peak-to-peak over the last 100 us of a held reset, typical process at 1.08 V and 0 C | at most 30 mV | 0.6376 mV |  |  | +29.4 mV | telota_core extracted, rest schematic | met |
+| Time from the release of a held reset until both outputs stay within 15 mV of 0.45 V | at most 200 us | 0.3781 us | 0.3114 us | 0.3906 us | +200 us | telota_core extracted, rest schematic | met |
+| Time from the release of a held reset until both outputs stay within 15 mV of 0.45 V, typical process at 1.08 V and 0 C | at most 200 us | 0.3341 us |  |  | +200 us | telota_core extracted, rest schematic | met |
 
 The drawn core is judged alone in its own configuration.
 
-From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
+From `signoff run signoff/telota_core.toml` at commit e05725e, verdict PASS.
 
 | Row | Limit | tt | ss | ff | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 71.13 dB | 71.86 dB | 69.88 dB | +7.88 dB | extracted | met |
+| Open-loop differential DC gain of the drawn OTA core with CMFB, extracted | at least 62 dB | 71.12 dB | 71.86 dB | 69.68 dB | +7.68 dB | extracted | met |
 
 ## Pins
 
@@ -69,7 +73,7 @@ From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
 | outn | output | differential output around vcm |
 | vcm | input | common-mode reference |
 | iref | input | bias current into the pin |
-| rst | input | reset, active high, shorts Cf and the pseudo-resistor |
+| rst | input | reset, active high, bridges Cf and the pseudo-resistor with a switch and 1 MOhm, and switches in more of stage 2 |
 | vdd | supply | positive supply |
 | vss | supply | ground |
 
@@ -86,6 +90,7 @@ From `signoff run signoff/telota_core.toml` at commit d2afcf3, verdict PASS.
 | vcm | input | DDA reference and stage-1 tail bypass |
 | vbp | input | PMOS bias from telota_bias |
 | vrz | input | gate of the nulling devices, from telota_bias |
+| rst | input | reset, active high, switches in the stage-2 boost |
 | vdd | supply | positive supply |
 | vss | supply | ground |
 
@@ -95,9 +100,9 @@ The noise bench integrates the differential output noise of the closed loop from
 
 | Corner | 100 Hz to 20 kHz | 100 Hz to 10 MHz | Excess above the band |
 |---|---|---|---|
-| tt | 291 uV rms | 375 uV rms | 2.20 dB |
-| ss | 217 uV rms | 301 uV rms | 2.86 dB |
-| ff | 485 uV rms | 557 uV rms | 1.19 dB |
+| tt | 291 uV rms | 371 uV rms | 2.13 dB |
+| ss | 217 uV rms | 298 uV rms | 2.77 dB |
+| ff | 485 uV rms | 553 uV rms | 1.13 dB |
 
 ## Supply current by block
 
@@ -106,8 +111,8 @@ Each MOS with its drain or source on vdd is charged to the block that holds it. 
 | Block | Current (uA) | Share |
 |---|---|---|
 | telota_bias | 0.206 | 3.5 % |
-| stage 1 | 2.83 | 47.8 % |
-| stage 2 | 1.22 | 20.6 % |
+| stage 1 | 2.82 | 47.8 % |
+| stage 2 | 1.22 | 20.7 % |
 | cmfb | 1.62 | 27.4 % |
 | telota_pr | 0.0397 | 0.7 % |
 | sum of the blocks | 5.91 | |
@@ -115,36 +120,11 @@ Each MOS with its drain or source on vdd is charged to the block that holds it. 
 
 ## Area
 
-telota_core covers 34,490 um2 in the core's run, with 1,242 fF of extracted wiring capacitance.
+telota_core covers 41,585 um2 in the core's run, with 1,692 fF of extracted wiring capacitance.
 
 ## Devices at tt
 
-Sizes, operating points and the ACM estimate of gm/ID against the simulated one, from doc/devices_tt.csv.
-
-| Device | Block | W (um) | L (um) | ng | ID (nA) | IC | gm/ID, ACM (1/V) | gm/ID, simulated (1/V) | Error (%) | Note |
-|---|---|---|---|---|---|---|---|---|---|---|
-| XM0 | telota_stage1 | 256 | 4 | 32 | 3228 | 1.093 | 26.57 | 26.67 | -0.3 |  |
-| XM1p | telota_stage1 | 45 | 1.5 | 5 | 1607 | 1.162 | 26.32 | 26.48 | -0.6 |  |
-| XM1n | telota_stage1 | 45 | 1.5 | 5 | 1607 | 1.162 | 26.32 | 26.48 | -0.6 |  |
-| XM3p | telota_stage1 | 8 | 8 | 8 | 1614 | 8.102 | 16.07 | 15.74 | 2.1 |  |
-| XM3n | telota_stage1 | 8 | 8 | 8 | 1614 | 8.102 | 16.07 | 15.74 | 2.1 |  |
-| XM2p | telota_stage1 | 1 | 10 | 1 | 6.533 | 1.416 | 25.45 | 26.08 | -2.4 |  |
-| XM2n | telota_stage1 | 1 | 10 | 1 | 6.533 | 1.416 | 25.45 | 26.08 | -2.4 |  |
-| XM5p | telota_stage2 | 4 | 8 | 4 | 812.1 | 8.154 | 16.03 | 15.73 | 1.9 |  |
-| XM5n | telota_stage2 | 4 | 8 | 4 | 812.1 | 8.154 | 16.03 | 15.73 | 1.9 |  |
-| XM6p | telota_stage2 | 64 | 4 | 8 | 812.1 | 1.1 | 26.55 | 26.74 | -0.7 |  |
-| XM6n | telota_stage2 | 64 | 4 | 8 | 812.1 | 1.1 | 26.55 | 26.74 | -0.7 |  |
-| XMzp | telota_stage2 | 1.3 | 2 | 1 | 0.0003966 | 3.063e-06 | none | none | none | no DC current (nulling resistor in triode at 164 kOhm), so gm/ID is not defined |
-| XMzn | telota_stage2 | 1.3 | 2 | 1 | 0.0002326 | 1.797e-06 | none | none | none | no DC current (nulling resistor in triode at 164 kOhm), so gm/ID is not defined |
-| XMtsp | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
-| XMtrp | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
-| XMtsn | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
-| XMtrn | telota_cmfb | 32 | 4 | 4 | 404.2 | 1.095 | 26.57 | 26.69 | -0.4 |  |
-| XMsp | telota_cmfb | 80 | 1 | 8 | 403.9 | 0.1095 | 31.67 | 31.14 | 1.7 |  |
-| XMrp | telota_cmfb | 80 | 1 | 8 | 404.4 | 0.1096 | 31.67 | 31.2 | 1.5 |  |
-| XMsn | telota_cmfb | 80 | 1 | 8 | 403.9 | 0.1095 | 31.67 | 31.14 | 1.7 |  |
-| XMrn | telota_cmfb | 80 | 1 | 8 | 404.4 | 0.1096 | 31.67 | 31.2 | 1.5 |  |
-| XMc | telota_cmfb | 4 | 8 | 4 | 807.7 | 8.11 | 16.06 | 15.74 | 2.1 |  |
+The device table is left out of this edition because doc/devices_tt.csv was not written when it was made.
 
 ## Plots
 
@@ -166,7 +146,7 @@ Spectrum of the differential output with a 1 kHz sine of 0.8 Vpp at tt (thd benc
 
 ![startup.png](startup.png)
 
-Outputs after the supply ramp and after release from vdd at tt (startup bench).
+Outputs at tt after a 10 us supply ramp with rst released 50 us after the ramp's start, and after release from vdd (startup bench). A 1 ms supply ramp with rst held until its end fails at ss, where the output common mode stays far above vcm for tens of milliseconds (README, results).
 
 ![telota_core.png](telota_core.png)
 
