@@ -273,3 +273,7 @@ The model bench ran past the sign-off's 30-minute limit at tt in the CI run at c
 ## Swing sweep of the model fit at ss and ff
 
 The model bench failed at ss and ff in the CI run at commit c7861c0: the fit's open-loop swing sweep from -0.3 to +0.3 V met a singular matrix at a node of the DDA's resistor bars at +0.065 to +0.09 V, after the outputs had crossed over, and ngspice fell back to a transient op for that point. The same sweep run downward from +0.3 V met it at -0.135 V. Each half swept from its own end in to zero, with nodesets of its saturated outputs, ran without a warning at tt, ss and ff, and at tt gave the same vout_max and vout_min to six digits (copies of the fit deck on the netlists of that run). The fit now runs the two halves.
+
+## Newton release under the cmfb_polarity fault at ss
+
+Under the planted fault cmfb_polarity, the loop_cm bench gave pm_cm = -80.1 deg at tt and -75.9 deg at ff, but at ss its Newton release from the 500 ms held state ended in NaN: gmin stepping and the transient op both failed, so the row had no value there and the sign-off counted no catch (CI runs at commits c7861c0 and e05725e). On a copy of the faulted ss deck, plain Newton tried before gmin stepping (optran 0 1 0) ended the same way, and a 50 ms held settle in place of 500 ms converged. Not mended; signoff/pending lists the fault.
