@@ -277,3 +277,19 @@ The model bench failed at ss and ff in the CI run at commit c7861c0: the fit's o
 ## Newton release under the cmfb_polarity fault at ss
 
 Under the planted fault cmfb_polarity, the loop_cm bench gave pm_cm = -80.1 deg at tt and -75.9 deg at ff, but at ss its Newton release from the 500 ms held state ended in NaN: gmin stepping and the transient op both failed, so the row had no value there and the sign-off counted no catch (CI runs at commits c7861c0 and e05725e). On a copy of the faulted ss deck, plain Newton tried before gmin stepping (optran 0 1 0) ended the same way, and a 50 ms held settle in place of 500 ms converged. Not mended; signoff/pending lists the fault.
+
+## Newton release from the held state after the reset boost
+
+With the reset boost added, pm_cm failed at tt with no fault planted (CI run at commit a76cb47): Newton, started from the held state with the outputs released, began the boost's gate nets at 0 V, where the boost loads are fully on, and missed the balanced point. benches/hold.inc now sets nodesets of those nets at the rails that hold them while rst is low (gxp and rstb at vdd, g5 at 0 V). With them loop_cm gave pm_cm 101.4 deg at tt and 105.7 at ff, and loop_dm pm 100.3 and 100.6 deg (`signoff sim signoff/telota.toml loop_cm loop_dm --corner tt`, and ff). The model's closed loop has no such nets and drops these lines.
+
+## Dead-state decks stopped by the wall clock
+
+In the same CI run the dead-state tests, which run the closed deck on the schematic core in pytest beside the sign-off, hit their 600 s wall-clock limit on the loaded machine. They now stop ngspice at 1800 s of its own CPU time, and fail on any nonzero exit of ngspice.
+
+## Fault build broken by the kit's temporary file
+
+In the CI run at commit c7861c0 the build of the miller_cap_area copy failed in KLayout with "No such file or directory: /tmp/via_stack_code_pre.py". The kit's PCell library writes that module to the temporary folder under a fixed name and removes it after loading, and the sign-off builds both planted faults' copies at once. The Makefile now gives each checkout's KLayout run its own TMPDIR (build/tmp), and in the next CI run (commit e05725e) both fault builds went through.
+
+## Device table that make devices cannot rewrite
+
+`make devices` stopped with "the closed bench refused its state": on the schematic core, which it needs for the per-device operating points, the closed bench's tail check and the held settle's nodesets name the extracted core's flat nets (xdut.xcore.x1_tail, xdut.xcore.x2_gxp), and ngspice refuses the deck. The committed table was of the 6 pF drawing, so it is withdrawn and the datasheet leaves the device table out. Not mended.
